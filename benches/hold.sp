@@ -1,0 +1,92 @@
+ARGOT core: offset drift over a 200 us hold with a 15 mV offset cancelled
+.include $ROOT/spice/core.spice
+* long steps through the hold are safe only with a tight truncation error; with trtol 7 the decisions near the trip point came out wrong
+.options trtol=1
+
+.param tclk=83.333n edge=0.1n
+.param offset=15m
+* state 0 holds the comparator in reset, state 1 holds it evaluated
+.param state=0
+* the hold spans 2400 cycles (200 us), from cycle 39 to cycle 2439
+.param held='39*tclk' release='2439*tclk'
+* each search starts after two warm-up decisions and halves its step every second cycle, so one wrong decision can be undone
+.param step1=4m search1='14*tclk' step2=2m search2='2441*tclk'
+
+.subckt driver y a vdd vss
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+.ends
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vcm cm 0 {vcm}
+rinp cm inp_r 50
+rinn cm inn_r 50
+rvcm cm vcm_r 50
+* injected offset, kept throughout, plus the search's trial input
+binp inp inp_r v='offset/2 + v(trial)/2'
+binn inn inn_r v='-offset/2 - v(trial)/2'
+
+* refresh frame, first trip point, hold, second trip point
+* the clock stops through the hold, so the quiet part takes long steps
+vclk_before clk_before 0 pulse(0 1 '0.5*tclk' {edge} {edge} '0.5*tclk-edge' {tclk} 40)
+vclk_after clk_after 0 pulse(0 1 'release+0.5*tclk' {edge} {edge} '0.5*tclk-edge' {tclk} 27)
+bclk clkn 0 v='v(clk_before) + v(clk_after)'
+ven en 0 pwl(0 0 '5*tclk' 0 '5*tclk+edge' 1 '11*tclk' 1 '11*tclk+edge' 0 '12*tclk' 0 '12*tclk+edge' 1
++ 'held+tclk' 1 'held+tclk+edge' 0 release 0 'release+edge' 1)
+vstay stay 0 pwl(0 0 'held+0.5*tclk' 0 'held+0.5*tclk+edge' 1 release 1 'release+edge' 0)
+beval evaln 0 v='vdd*(1 - max(v(clkn)*v(en), state*v(stay)))'
+vcal caln 0 pwl(0 {vdd} '5*tclk' {vdd} '5*tclk+edge' 0 '11*tclk' 0 '11*tclk+edge' {vdd})
+vpre pren 0 pwl(0 0 '5*tclk' 0 '5*tclk+edge' {vdd})
+xdrive_eval eval evaln vdd vss driver
+xdrive_cal cal caln vdd vss driver
+xdrive_pre pre pren vdd vss driver
+
+xcore inp inn vcm_r eval cal pre dec vdd vss core
+* controller input buffer
+xload decn dec vdd vss driver
+
+* binary searches, updated 2 ns after each decision
+ctrial trial 0 1
+vupdate_before update_before 0 pulse(0 1 'search1+tclk+2n' {edge} {edge} 10n {tclk} 24)
+vupdate_after update_after 0 pulse(0 1 'search2+tclk+2n' {edge} {edge} 10n {tclk} 24)
+bupdate update 0 v='v(update_before) + v(update_after)'
+bsearch 0 trial i='v(update)*(v(dec) > 0.5*vdd ? -1 : 1)/10n
++ *(time < release ? step1*pow(2, -(time-search1)/(2*tclk)) : step2*pow(2, -max(time-search2, 0)/(2*tclk)))'
+.ic v(trial)=0
+
+.csparam stop='search2+25*tclk' first='held-1n' second='search2+25*tclk-1n' late='release-1n'
+
+.control
+save v(trial) v(xcore.bp) v(xcore.bn) v(dec)
+* long steps through the quiet hold; the edges are breakpoints of the sources
+tran 0.1n $&stop 0 20n
+meas tran trip_first find v(trial) at=first
+meas tran trip_second find v(trial) at=second
+meas tran bp_start find v(xcore.bp) at=first
+meas tran bn_start find v(xcore.bn) at=first
+meas tran bp_end find v(xcore.bp) at=late
+meas tran bn_end find v(xcore.bn) at=late
+let drift_reset_mv = abs(trip_second - trip_first)*1e3
+let droop_reset_mv = (bp_start + bn_start - bp_end - bn_end)*0.5e3
+let split_reset_mv = ((bp_end - bn_end) - (bp_start - bn_start))*1e3
+
+alterparam state=1
+reset
+tran 0.1n $&stop 0 20n
+meas tran trip_first_held find v(trial) at=first
+meas tran trip_second_held find v(trial) at=second
+meas tran bp_start_held find v(xcore.bp) at=first
+meas tran bn_start_held find v(xcore.bn) at=first
+meas tran bp_end_held find v(xcore.bp) at=late
+meas tran bn_end_held find v(xcore.bn) at=late
+let drift_evaluated_mv = abs(trip_second_held - trip_first_held)*1e3
+let droop_evaluated_mv = (bp_start_held + bn_start_held - bp_end_held - bn_end_held)*0.5e3
+let split_evaluated_mv = ((bp_end_held - bn_end_held) - (bp_start_held - bn_start_held))*1e3
+
+let drift_mv = (tran1.drift_reset_mv + drift_evaluated_mv + abs(tran1.drift_reset_mv - drift_evaluated_mv))/2
+print tran1.drift_reset_mv tran1.droop_reset_mv tran1.split_reset_mv
+print drift_evaluated_mv droop_evaluated_mv split_evaluated_mv
+print drift_mv
+.endc
+.end

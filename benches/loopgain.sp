@@ -1,0 +1,49 @@
+ARGOT core: loop gain with a 10 mV input
+.include $ROOT/spice/core.spice
+
+.param tclk=83.333n edge=0.1n
+.param offset=10m
+
+.subckt driver y a vdd vss
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+.ends
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vcm cm 0 {vcm}
+rinp cm inp_r 50
+rinn cm inn_r 50
+rvcm cm vcm_r 50
+vinp inp inp_r {offset/2}
+vinn inn_r inn {offset/2}
+
+* refresh frame: pre in cycles 0 to 4, cal in 5 to 10; the run stops after the second cal cycle
+vclk clkn 0 pulse(0 1 '0.5*tclk' {edge} {edge} '0.5*tclk-edge' {tclk})
+ven en 0 pwl(0 0 '5*tclk' 0 '5*tclk+edge' 1 '11*tclk' 1 '11*tclk+edge' 0 '12*tclk' 0 '12*tclk+edge' 1)
+beval evaln 0 v='vdd*(1-v(clkn)*v(en))'
+vcal caln 0 pwl(0 {vdd} '5*tclk' {vdd} '5*tclk+edge' 0 '11*tclk' 0 '11*tclk+edge' {vdd})
+vpre pren 0 pwl(0 0 '5*tclk' 0 '5*tclk+edge' {vdd})
+xdrive_eval eval evaln vdd vss driver
+xdrive_cal cal caln vdd vss driver
+xdrive_pre pre pren vdd vss driver
+
+xcore inp inn vcm_r eval cal pre dec vdd vss core
+* controller input buffer
+xload decn dec vdd vss driver
+
+.csparam half='vdd/2' stop='7*tclk'
+
+.control
+save v(xcore.outp) v(xcore.outn)
+tran 0.1n $&stop
+meas tran tp1 when v(xcore.outp)=half fall=1
+meas tran tn1 when v(xcore.outn)=half fall=1
+meas tran tp2 when v(xcore.outp)=half fall=2
+meas tran tn2 when v(xcore.outn)=half fall=2
+let dt1_ps = (tp1 - tn1)*1e12
+let dt2_ps = (tp2 - tn2)*1e12
+let gain = 1 - dt2_ps/dt1_ps
+print dt1_ps dt2_ps gain
+.endc
+.end

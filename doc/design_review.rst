@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before circuit work against the specification and the locked limits, and a
+second review added three cases. Each row gives the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. A row whose test belongs to later work says
+"not yet run".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The phase detector read the first-stage outputs, so the second stage's input pair and the
+       detector's thresholds (about 1.4 to 1.9 mV sigma input-referred at tt) stayed outside the loop.
+     - blocker
+     - The detector reads the second-stage outputs with only the cross-coupling opened, so both
+       stages are inside the loop.
+     - oc bench, residual_offset row (10 samples at every corner)
+   * - 2
+     - At ff_hot only the lowered body has a voltage across its precharge switch, so that switch's
+       whole off-current (0.3 to 0.9 nA) pulls the correction back, giving 3 to 4 mV of drift in
+       200 us. The nominal hold bench had equal bodies and saw none of it.
+     - blocker
+     - The hold bench cancels an injected 15 mV offset and keeps it through both trip points, in
+       the reset and the evaluated state. The precharge switch is built for low leakage, and every
+       device on the bodies is budgeted to a 40 pA difference.
+     - hold bench, hold_drift row at ff_hot
+   * - 3
+     - At the loop-gain row's bounds (0.4, 1.6) six cycles leave 4.7% of a 20 mV raw offset, and
+       overshoot takes a body 0.33 to 0.48 V below VDD.
+     - major
+     - G is designed to 0.85 to 1.0 at tt and 0.75 to 1.25 everywhere, the raw-offset target is
+       3 mV sigma, and the body range of 150 mV allows overshoot at 1.25.
+     - loop_gain row, and the gain printed by the oc bench for each sample
+   * - 4
+     - A one-to-one replica gives G near 0.01, and a switched 200 uA tail has edges of 20 to 60 ps
+       against pulse-width differences of about 10 ps, so charge is not width times current.
+     - major
+     - The pump is a current-steering pair whose tail stays on through the cycle, at about 100
+       times the replica of the first-stage branch.
+     - charge-pump bench of delivered charge against pulse width at ss_cold and ff_hot: not yet run
+   * - 5
+     - The corners hide the loop gain's spread, since gm/Id rises in the cold and no replica
+       cancels it (G about 1.57 at ss, 1.32 V, -40 C, about 0.65 at ff, 1.08 V, 105 C).
+     - major
+     - The replica copies the whole first-stage branch, and each block's shortest bench runs once
+       at the crossings.
+     - crossing runs: not yet run
+   * - 6
+     - Releasing TM_RAW mid-run converts with the raw offset for up to 199 frames, TM_SHORT in a
+       cancellation cycle enables the latch while the pump runs, and a mid-frame release raises
+       DONE on an untracked sample.
+     - major
+     - The test pins are sampled at frame boundaries, and every change of either pin is followed
+       by a refresh frame.
+     - controller testbench cases for each mode change: not yet run (test modes not built)
+   * - 7
+     - A TM_SHORT record of 4096 decisions always spans a refresh frame, whose decisions bias the
+       estimate by 0.11 sigma at 2 sigma.
+     - minor
+     - RAW_VALID marks each valid decision and is low in refresh frames, and the estimator counts
+       only valid decisions.
+     - estimator tests with refresh frames in the record: not yet run (estimator not built)
+   * - 8
+     - Transient devices are silent, so codes are exact integers and an endpoint intercept moves
+       in 0.78 mV steps, and endpoints at plus and minus 0.8 V clip.
+     - major
+     - The 16 DC points lie short of clipping at 16 different fractions of an LSB, the offset
+       comes from the least-squares line and the code error from the endpoint fit.
+     - tests of the offset fit with plus and minus 0.5 mV shifts; converter_offset row
+   * - 9
+     - Nine converter runs of 15 to 30 minutes can pass the default 30-minute time-out, and
+       faults rerunning rows at every corner add to the wall time.
+     - major
+     - The converter runs come first and have a 45-minute time-out, and faults rerun only short
+       rows.
+     - CI wall time, recorded in the README
+   * - 10
+     - Each refresh freezes the comparator's noise into the bodies: with noise s and loop gain G
+       the stored error is s times sqrt(G/(2-G)), 0.35 to 0.45 mV rms at the planned 0.35 mV,
+       held for 200 us. No row counts it, because transient devices are silent.
+     - major
+     - Not fixed yet. The rule is to step the pump current down to 1/2, 1/3 and 1/4 in the last
+       three cancellation cycles and to add the frozen noise's 3 sigma to the residual budget.
+     - still open, on the pending list
+   * - 11
+     - The refresh frame defined only the top plates. Reusing the track state leaves the bottom
+       plates on a moving input, which drives about 2.8 mV through the top-plate switches at the
+       slew of a full-scale 100 kHz sine, and the loop cancels it as offset.
+     - major
+     - In a refresh frame the sampling switches are off and every bottom plate sits on a
+       reference (VREFN, and the N-side dummy unit on VREFP).
+     - adc_dc bench, whose input ramps at 0.25 V/us a side through reset and the refresh frame;
+       converter_offset row
+   * - 12
+     - TM_RAW forbade the refresh frames that reset and mode changes demand, so a tester could read
+       a cancelled offset as raw.
+     - major
+     - Rule for the test modes: while the sampled TM_RAW is high the precharge switches stay on
+       and the pump stays off in every frame, and the frame after reset or a mode change is then
+       precharge only, with DONE and RAW_VALID suppressed.
+     - not yet run (test modes not built), on the pending list

@@ -1,0 +1,28 @@
+// d_cosim reads output bits above 31 wrongly, so the outputs are split in two
+// vectors of at most 32 bits; make cosim checks the order vlnggen gives them
+module argot_ctrl_cosim (
+  input  logic [4:0]  inputs,
+  output logic [24:0] analog_outputs,
+  output logic [12:0] digital_outputs
+);
+
+  argot_ctrl ctrl (
+    .clk       (inputs[0]),
+    .rst_n     (inputs[1]),
+    .tm_raw    (inputs[2]),
+    .tm_short  (inputs[3]),
+    .dec       (inputs[4]),
+    .sample    (analog_outputs[24]),
+    .track     (analog_outputs[23]),
+    .dac_p     (analog_outputs[22:13]),
+    .dac_n     (analog_outputs[12:3]),
+    .comp_en   (analog_outputs[2]),
+    .cal       (analog_outputs[1]),
+    .pre       (analog_outputs[0]),
+    .dout      (digital_outputs[12:3]),
+    .done      (digital_outputs[2]),
+    .raw       (digital_outputs[1]),
+    .raw_valid (digital_outputs[0])
+  );
+
+endmodule

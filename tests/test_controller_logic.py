@@ -1,0 +1,34 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / 'tests' / 'cases' / 'argot_ctrl_tb.sv'
+STDCELL = Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / 'ihp-sg13g2' / 'libs.ref' / 'sg13g2_stdcell' / 'verilog'
+DESIGNS = {
+    'rtl': [ROOT / 'rtl' / 'argot_ctrl.sv'],
+    'gates': [ROOT / 'build' / 'synth' / 'argot_ctrl.v',
+              STDCELL / 'sg13g2_stdcell.v', STDCELL / 'sg13g2_udp.v'],
+}
+
+
+@pytest.mark.parametrize('design', sorted(DESIGNS))
+def test_logic_bench(tmp_path, design):
+    for path in DESIGNS[design]:
+        assert path.is_file(), f'{path} is missing (make synth builds the netlist)'
+    program = tmp_path / 'bench.vvp'
+    subprocess.run(['iverilog', '-g2012', '-o', str(program), str(BENCH)]
+                   + [str(path) for path in DESIGNS[design]],
+                   check=True, capture_output=True, text=True)
+    run = subprocess.run(['vvp', '-n', str(program)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    figures = dict((name, int(value)) for name, value in
+                   re.findall(r'^(\w+) = (-?\d+)$', run.stdout, re.MULTILINE))
+    # two refresh periods and a reset in the middle of a frame
+    assert figures['conversions'] == 204
+    assert figures['refresh_frames'] == 3
+    assert figures['reset_unknown'] == 0, run.stdout[-2000:]
+    assert figures['failures'] == 0, run.stdout[-2000:]

@@ -1,0 +1,170 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -300 0 0 {name=p1 lab=up}
+C {ipin.sym} -400 -260 0 0 {name=p2 lab=dn}
+C {ipin.sym} -400 -220 0 0 {name=p3 lab=cal}
+C {ipin.sym} -400 -180 0 0 {name=p4 lab=pre}
+C {ipin.sym} -400 -140 0 0 {name=p5 lab=vcm}
+C {iopin.sym} -400 -100 0 0 {name=p6 lab=bp}
+C {iopin.sym} -400 -60 0 0 {name=p7 lab=bn}
+C {iopin.sym} -400 -20 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -400 20 0 0 {name=p9 lab=vss}
+T {control inverters} 0 120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=I1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l1 sig_type=std_logic lab=calb}
+C {lab_pin.sym} -20 240 0 0 {name=l2 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 20 210 0 0 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 240 0 0 {name=l4 sig_type=std_logic lab=vdd}
+T {minimum} 60 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 240 0 0 {name=I2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 210 0 0 {name=l5 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 500 240 0 0 {name=l6 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 540 270 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 240 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {minimum} 580 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 240 0 0 {name=I3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 270 0 0 {name=l9 sig_type=std_logic lab=preb}
+C {lab_pin.sym} 1020 240 0 0 {name=l10 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 1060 210 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 240 0 0 {name=l12 sig_type=std_logic lab=vdd}
+T {minimum} 1100 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=I4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l13 sig_type=std_logic lab=preb}
+C {lab_pin.sym} -20 400 0 0 {name=l14 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 20 430 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 400 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {minimum} 60 440 0 0 0.2 0.2 {}
+T {replica of the first-stage branch, on only while cal is high} 0 460 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 580 0 0 {name=R1 l=2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 610 0 0 {name=l17 sig_type=std_logic lab=rt}
+C {lab_pin.sym} -20 580 0 0 {name=l18 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 20 550 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 580 0 0 {name=l20 sig_type=std_logic lab=vdd}
+T {eight copies of the comparator tail switch, so the mirror gates settle within the first cycle} 60 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 580 0 0 {name=R2 l=1u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 610 0 0 {name=l21 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 500 580 0 0 {name=l22 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 540 550 0 0 {name=l23 sig_type=std_logic lab=rt}
+C {lab_pin.sym} 540 580 0 0 {name=l24 sig_type=std_logic lab=vdd}
+T {eight copies of one input device, at vcm} 580 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 580 0 0 {name=R3 l=1u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 610 0 0 {name=l25 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 1020 580 0 0 {name=l26 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1060 550 0 0 {name=l27 sig_type=std_logic lab=rt}
+C {lab_pin.sym} 1060 580 0 0 {name=l28 sig_type=std_logic lab=vdd}
+T {eight copies of the other input device, at vcm} 1100 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 740 0 0 {name=R4 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 710 0 0 {name=l29 sig_type=std_logic lab=rd}
+C {lab_pin.sym} -20 740 0 0 {name=l30 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 20 770 0 0 {name=l31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 740 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {mirror input, eight units; long for matching of the tails} 60 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 740 0 0 {name=R5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 710 0 0 {name=l33 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 500 740 0 0 {name=l34 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 540 770 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 740 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {holds the mirror off outside cal} 580 780 0 0 0.2 0.2 {}
+T {tails, one per side, each dumped between its pulses} 0 800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 920 0 0 {name=T1 l=4u w=34u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 890 0 0 {name=l37 sig_type=std_logic lab=ta}
+C {lab_pin.sym} -20 920 0 0 {name=l38 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 20 950 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 920 0 0 {name=l40 sig_type=std_logic lab=vss}
+T {34 units: loop gain about 0.9 at tt; 136 um2 so the two tails match} 60 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 920 0 0 {name=T2 l=4u w=34u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 890 0 0 {name=l41 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 500 920 0 0 {name=l42 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 540 950 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 920 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {34 units, as above} 580 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 920 0 0 {name=C1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 890 0 0 {name=l45 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 1020 920 0 0 {name=l46 sig_type=std_logic lab=rt}
+C {lab_pin.sym} 1060 950 0 0 {name=l47 sig_type=std_logic lab=ta}
+C {lab_pin.sym} 1060 920 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {cascode at the replica tail voltage: keeps the large tail drain off the steering node} 1100 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1080 0 0 {name=C2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1050 0 0 {name=l49 sig_type=std_logic lab=tn}
+C {lab_pin.sym} -20 1080 0 0 {name=l50 sig_type=std_logic lab=rt}
+C {lab_pin.sym} 20 1110 0 0 {name=l51 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 20 1080 0 0 {name=l52 sig_type=std_logic lab=vss}
+T {cascode, as above} 60 1120 0 0 0.2 0.2 {}
+T {steering} 0 1140 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1260 0 0 {name=W1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1230 0 0 {name=l53 sig_type=std_logic lab=bp}
+C {lab_pin.sym} -20 1260 0 0 {name=l54 sig_type=std_logic lab=up}
+C {lab_pin.sym} 20 1290 0 0 {name=l55 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 20 1260 0 0 {name=l56 sig_type=std_logic lab=vss}
+T {discharges bp during up; small, so up rises fast} 60 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1260 0 0 {name=W2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1230 0 0 {name=l57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 1260 0 0 {name=l58 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 540 1290 0 0 {name=l59 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 540 1260 0 0 {name=l60 sig_type=std_logic lab=vss}
+T {dump, same size as the switch} 580 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1260 0 0 {name=W3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1230 0 0 {name=l61 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 1020 1260 0 0 {name=l62 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1060 1290 0 0 {name=l63 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 1060 1260 0 0 {name=l64 sig_type=std_logic lab=vss}
+T {discharges bn during dn} 1100 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1420 0 0 {name=W4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1390 0 0 {name=l65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1420 0 0 {name=l66 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 20 1450 0 0 {name=l67 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 20 1420 0 0 {name=l68 sig_type=std_logic lab=vss}
+T {dump, same size as the switch} 60 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1420 0 0 {name=J1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1450 0 0 {name=l69 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 500 1420 0 0 {name=l70 sig_type=std_logic lab=up}
+C {lab_pin.sym} 540 1390 0 0 {name=l71 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 1420 0 0 {name=l72 sig_type=std_logic lab=vdd}
+T {dump drive} 580 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1420 0 0 {name=J2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1390 0 0 {name=l73 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 1020 1420 0 0 {name=l74 sig_type=std_logic lab=up}
+C {lab_pin.sym} 1060 1450 0 0 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1420 0 0 {name=l76 sig_type=std_logic lab=vss}
+T {dump drive} 1100 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1580 0 0 {name=J3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1610 0 0 {name=l77 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} -20 1580 0 0 {name=l78 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 20 1550 0 0 {name=l79 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1580 0 0 {name=l80 sig_type=std_logic lab=vdd}
+T {dump drive} 60 1620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1580 0 0 {name=J4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1550 0 0 {name=l81 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 500 1580 0 0 {name=l82 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 540 1610 0 0 {name=l83 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 1580 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {dump drive} 580 1620 0 0 0.2 0.2 {}
+T {precharge, two switches in series for lower hold leakage} 0 1640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1760 0 0 {name=P1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 0 {name=l85 sig_type=std_logic lab=pm}
+C {lab_pin.sym} -20 1760 0 0 {name=l86 sig_type=std_logic lab=preb}
+C {lab_pin.sym} 20 1730 0 0 {name=l87 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1760 0 0 {name=l88 sig_type=std_logic lab=vdd}
+T {series pair restores 2 pF within the 5 precharge cycles} 60 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1760 0 0 {name=P2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1790 0 0 {name=l89 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 500 1760 0 0 {name=l90 sig_type=std_logic lab=preb}
+C {lab_pin.sym} 540 1730 0 0 {name=l91 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 540 1760 0 0 {name=l92 sig_type=std_logic lab=vdd}
+T {series pair} 580 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1760 0 0 {name=P3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1790 0 0 {name=l93 sig_type=std_logic lab=nm}
+C {lab_pin.sym} 1020 1760 0 0 {name=l94 sig_type=std_logic lab=preb}
+C {lab_pin.sym} 1060 1730 0 0 {name=l95 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 1760 0 0 {name=l96 sig_type=std_logic lab=vdd}
+T {series pair} 1100 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=P4 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1950 0 0 {name=l97 sig_type=std_logic lab=bn}
+C {lab_pin.sym} -20 1920 0 0 {name=l98 sig_type=std_logic lab=preb}
+C {lab_pin.sym} 20 1890 0 0 {name=l99 sig_type=std_logic lab=nm}
+C {lab_pin.sym} 20 1920 0 0 {name=l100 sig_type=std_logic lab=vdd}
+T {series pair} 60 1960 0 0 0.2 0.2 {}

@@ -1,0 +1,67 @@
+# ARGOT
+
+ARGOT is a 10-bit, 1 MS/s differential SAR ADC hard macro on IHP SG13G2, built from sg13_lv
+devices on one 1.2 V supply. Its main figure is comparator offset after cancellation: the PMOS
+input pair of its double-tail comparator sits in two n-wells whose bodies are tuned by a
+time-domain loop, which turns the first stage's delay difference into charge on two storage
+capacitors (Lu and Holleman, "A Low-Power High-Precision Comparator With Time-Domain Bulk-Tuned
+Offset Cancellation", sections III to V). The input is sampled on the bottom plates of two
+binary-weighted cap_cmim arrays through bootstrapped switches, and conventional switching resolves
+one bit per 12 MHz clock cycle.
+
+## Block diagram
+
+```
+ VINP --[sample_switch]--+               +--------------- core ---------------+
+ VINN --[sample_switch]--+--> cdac P/N --> comparator --> phase_detector --> charge_pump
+ VREFP, VREFN ---------->      |  top plates   ^  bodies bp, bn <-- storage caps <-+
+ VCM ------------------->------+              |                                   |
+ CLK, RST_N, TM_RAW, TM_SHORT --> argot_ctrl (SystemVerilog) --> DOUT[9:0], DONE, RAW, RAW_VALID
+```
+
+| Cell | Entry | Source |
+|---|---|---|
+| comparator, phase_detector, charge_pump | xschem | xschem/ |
+| sample_switch | xschem | xschem/ |
+| cdac | xschem, typed out by xschem/cdac.py | xschem/ |
+| core | SPICE | spice/core.spice |
+| argot | SPICE | spice/argot.spice |
+| argot_ctrl | SystemVerilog, run in ngspice's d_cosim through Verilator | rtl/ |
+
+## Results
+
+RESULTS
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V nominal (1.08 to 1.32 V) |
+| VINP, VINN | analog in | 0.2 to 1.0 V each, 1.6 Vpp differential full scale |
+| VREFP, VREFN | analog in | 1.0 V and 0.2 V |
+| VCM | analog in | comparator common mode, 0.3 V |
+| CLK | in | 12 MHz, 50% duty |
+| RST_N | in | asynchronous reset, active low; the first frame after reset is a refresh frame |
+| TM_RAW, TM_SHORT | in | test modes, not built yet; hold low |
+| DOUT[9:0] | out | offset-binary result, updated at the end of each frame |
+| DONE | out | high for one cycle when DOUT is new; absent after a refresh frame |
+| RAW, RAW_VALID | out | test-mode decision and strobe, held low until the test modes are built |
+
+A frame is 12 clock cycles. Every 200 frames, and first after reset, one frame is a refresh frame:
+the bodies are precharged to VDD for five cycles, the loop runs six cancellation cycles with both
+top plates on VCM and every bottom plate on a reference, and no conversion is made.
+
+## Use
+
+The project needs ngspice 45, xschem, Verilator, Yosys, OpenSTA, Icarus Verilog, the IHP SG13G2
+kit under `PDK_ROOT`, Python 3 with NumPy, and `signoff`, the project's sign-off command. `signoff
+run` ends with one verdict line, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
+failing item stands on the pending list, signoff/pending.
+
+| Command | What it does |
+|---|---|
+| `make all` | netlists the xschem cells and builds the controller's d_cosim library |
+| `make convert` | runs the whole converter on transistors at tt and prints its 16 codes |
+| `make test` | runs the project's own tests |
+| `signoff run signoff/argot.toml` | the sign-off, every row at every corner |
+| `bash .ci/run` | what CI runs: build, sign-off, tests |

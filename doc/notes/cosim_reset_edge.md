@@ -1,0 +1,7 @@
+# Reset from time zero in the cosimulation
+
+With rst_n low from time zero, the cosimulated controller drove every output low until the first rising CLK edge (41.7 ns in the test deck), and track stayed low until the first falling edge. The reset values are pre and track high.
+
+Verilator starts every signal at 0, so an input held low from the start gives no falling edge and the asynchronous reset does not act until a clock edge runs the flops with rst_n low. A variable declared with a low initial value behaves the same in Icarus.
+
+The RTL is unchanged: the asynchronous reset is right for the silicon. The argot benches must hold rst_n low for at least two clock cycles, and must not read the controller before its first rising edge. The Icarus testbench drives rst_n from unknown to low at 1 ps, so its reset test sees an edge.
