@@ -94,9 +94,13 @@ cd1 dout1 0 5f
 cd0 dout0 0 5f
 cdone done 0 5f
 
+* the top plates float until the controller's first edge, so the operating point needs a
+* shunt; 1 Tohm draws at most 1.3 pA from any node, far below the junction leakage
+.options rshunt=1e12
+
 .save v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .save v(vinp) v(vinn) v(vdd) v(vrefp) v(vrefn) v(vcm) i(vsup) i(vrp) i(vrn) i(vcm)
-.tran 1n 17.45u
+.tran 1n 17.45u 0 5n
 
 .control
 run
