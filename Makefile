@@ -21,7 +21,8 @@ build/netlist/%.spice: xschem/%.sch
 xschem/cdac.sch: xschem/cdac.py
 	$(PYTHON) xschem/cdac.py > $@
 
-# vlnggen names its library after the first .v source and exits 0 on failure
+# vlnggen names its library after the first .v source and exits 0 on failure;
+# ARGOT_STDCELL is left undefined here, so the clock gates are behavioural
 COSIM_SOURCES := rtl/argot_ctrl.sv rtl/argot_ctrl_cosim.sv
 COSIM_OUTPUTS := digital_outputs analog_outputs
 
@@ -39,8 +40,9 @@ build/cosim/argot_ctrl_cosim.so: $(COSIM_SOURCES)
 
 STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
+# ARGOT_STDCELL maps the clock gates onto the kit's sg13g2_lgcp_1
 SYNTH_SCRIPT = read_liberty -lib $(STDCELL_LIB); \
-	read_slang rtl/argot_ctrl.sv --top argot_ctrl; \
+	read_slang -D ARGOT_STDCELL rtl/argot_ctrl.sv --top argot_ctrl; \
 	synth -flatten -top argot_ctrl; \
 	dfflibmap -liberty $(STDCELL_LIB); \
 	abc -liberty $(STDCELL_LIB); \

@@ -7,9 +7,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / 'tests' / 'cases' / 'argot_ctrl_tb.sv'
+HAZARD = ROOT / 'tests' / 'cases' / 'argot_ctrl_hazard.sv'
 STDCELL = Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / 'ihp-sg13g2' / 'libs.ref' / 'sg13g2_stdcell' / 'verilog'
 DESIGNS = {
-    'rtl': [ROOT / 'rtl' / 'argot_ctrl.sv'],
+    'rtl': [HAZARD, ROOT / 'rtl' / 'argot_ctrl.sv'],
     'gates': [ROOT / 'build' / 'synth' / 'argot_ctrl.v',
               STDCELL / 'sg13g2_stdcell.v', STDCELL / 'sg13g2_udp.v'],
 }
@@ -32,3 +33,7 @@ def test_logic_bench(tmp_path, design):
     assert figures['refresh_frames'] == 3
     assert figures['reset_unknown'] == 0, run.stdout[-2000:]
     assert figures['failures'] == 0, run.stdout[-2000:]
+    if design == 'rtl':
+        # the refresh flag changes at four edges, never with the code
+        assert figures['convert_edges'] == 4
+        assert figures['hazards'] == 0

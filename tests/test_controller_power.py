@@ -8,6 +8,8 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / 'tests' / 'cases' / 'controller_cosim.sp'
 PERIOD_FS = 83_333_000
 PORTS = ['clk', 'rst_n', 'tm_raw', 'tm_short', 'dec']
+# the controller's row in the architecture's power budget
+BUDGET_UW = 20.0
 
 
 def write_record(path, period_fs=PERIOD_FS, cycles=300, release=True,
@@ -59,10 +61,11 @@ def test_netlist_present():
 
 
 def test_known_answer(tmp_path):
-    # typical corner, 52 flops; the clock pins of the flops take most of it
+    # typical corner, 42 flops, 37 of them behind clock gates
     figures = converted(write_record(tmp_path / 'converting.vcd'))
     assert figures['controller_clock_mhz'] == pytest.approx(12.0, rel=1e-3)
-    assert figures['controller_power_uw'] == pytest.approx(42.1, rel=0.15)
+    assert figures['controller_power_uw'] == pytest.approx(17.1, rel=0.15)
+    assert figures['controller_power_uw'] <= BUDGET_UW
 
 
 def test_half_rate_halves_dynamic_power(tmp_path):
@@ -93,7 +96,8 @@ def test_cosim_record(tmp_path):
     assert run.returncode == 0, run.stderr[-2000:]
     figures = converted(tmp_path / 'controller.vcd')
     assert figures['controller_clock_mhz'] == pytest.approx(12.0, rel=1e-3)
-    assert 30 < figures['controller_power_uw'] < 55
+    assert figures['controller_power_uw'] == pytest.approx(15.5, rel=0.15)
+    assert figures['controller_power_uw'] <= BUDGET_UW
 
 
 def test_missing_record_fails(tmp_path):

@@ -1,0 +1,27 @@
+`timescale 1ps/1ps
+
+// dac_p and dac_n are ands of code and convert, which glitch where both
+// change at one edge; RTL only, as it reads the registers by name
+module argot_ctrl_hazard;
+
+  integer hazards = 0;
+  integer frame_edges = 0;
+  logic [9:0] code_before;
+  logic       convert_before;
+
+  always @(posedge argot_ctrl_tb.clk) begin
+    code_before = argot_ctrl_tb.dut.code;
+    convert_before = argot_ctrl_tb.dut.convert;
+    #1000;
+    if (argot_ctrl_tb.dut.convert !== convert_before) begin
+      frame_edges = frame_edges + 1;
+      if (argot_ctrl_tb.dut.code !== code_before) hazards = hazards + 1;
+    end
+  end
+
+  final begin
+    $display("convert_edges = %0d", frame_edges);
+    $display("hazards = %0d", hazards);
+  end
+
+endmodule

@@ -16,14 +16,29 @@ At the rising edge that starts a bit cycle the bit under trial is set in dac_p a
 
 | Register | Bits | Clock | Reset |
 |---|---|---|---|
-| reset_release | 2 | rising | 0, cleared by rst_n |
-| cycle, frame, refresh | 4, 8, 1 | rising | 11, 199, 1 |
-| code (dac_p), dac_n | 10, 10 | rising | 0 |
-| sample, track_rise, pre, cal, comp_en, done | 6 | rising | 0, 1, 1, 0, 0, 0 |
-| dout | 10 | rising | 0 |
+| reset_release | 2 | phase gate | 0, cleared by rst_n |
+| count | 4 | rising | cycle 11 |
+| frames_left, convert | 8, 1 | frame gate | 0, 0 |
+| code | 3, 3, 4 | upper, middle and lower gates | 0 |
+| sample, track_rise, pre, cal, comp_en, done | 6 | phase gate | 0, 1, 1, 0, 0, 0 |
+| dout | 10 | frame gate | 0 |
 | track_fall | 1 | falling | 1 |
 
-rst_n clears the registers at once. Its release passes a two-flop synchroniser, so the refresh frame starts at the third rising edge after rst_n rises. track is the AND of track_rise and track_fall, which never change at the same edge. raw and raw_valid are tied low; tm_raw and tm_short are unused.
+rst_n clears the registers at once. Its release passes a two-flop synchroniser, so the refresh frame starts at the third rising edge after rst_n rises. count holds the cycle in the Gray codes of 2 to 13, so one bit toggles at each edge. frames_left counts the conversions left before the next refresh frame, and convert is 1 in a conversion frame. dac_p is code AND convert and dac_n is NOT code AND convert, one gate each. convert changes only where a frame ends; code is held where a conversion ends into a refresh frame and cleared inside it, so no edge changes both inputs of one gate, and the bottom plates see no glitch although their reference switches stay closed through a refresh frame. track is the AND of track_rise and track_fall, which never change at the same edge. raw and raw_valid are tied low; tm_raw and tm_short are unused.
+
+## Clock gating
+
+Each gate is the kit's sg13g2_lgcp_1 (a latch open while CLK is low, and an AND), instantiated in the RTL when ARGOT_STDCELL is defined, which only `make synth` does. Verilator and Icarus get a latch and an AND of the same function.
+
+| Gate | Passes the rising edge into | Registers |
+|---|---|---|
+| frame | cycle 0, not in reset | frames_left, convert, dout |
+| phase | cycles 0, 1, 2, 5 and 11, and every edge while the synchronised reset is low | sample, track_rise, pre, cal, comp_en, done, reset_release |
+| upper | cycles 0 and 2 to 5; cycle 1 of a refresh frame | code[9:7] |
+| middle | cycles 0 and 5 to 8; cycle 1 of a refresh frame | code[6:4] |
+| lower | cycles 0 and 8 to 11; cycle 1 of a refresh frame | code[3:0] |
+
+The frame and code gates stay closed in reset, so their registers reset to 0, which is where Verilator starts them: a deck that holds rst_n low from time zero gives them no reset edge.
 
 ## Cosimulation
 
@@ -45,25 +60,38 @@ The d_cosim library keeps its state in statics, so a deck holds one controller i
 
 ## Power
 
-`make synth` maps argot_ctrl onto sg13g2_stdcell at the typical corner (build/synth/argot_ctrl.v). `python3 -m argot.controller_power RECORD` replays the inputs of an eprvcd record through that netlist in Icarus, and OpenSTA reports the power of the gate-level activity, with the clock defined at the record's own period.
+`make synth` maps argot_ctrl onto sg13g2_stdcell at the typical corner (build/synth/argot_ctrl.v). `python3 -m argot.controller_power RECORD` replays the inputs of an eprvcd record through that netlist in Icarus, and OpenSTA reports the power of the gate-level activity, with the clock defined at the record's own period. The records hold only the inputs, so the first cut (52 flip-flops, all on CLK) and the gated netlist ran on the same records.
 
-| Record | Clock | Power |
-|---|---|---|
-| cosimulation deck: reset, refresh frame, two conversions (3.6 us) | 12 MHz | 40.1 uW |
-| 300 cycles converting, dec alternating | 12 MHz | 42.1 uW |
-| the same at half the clock rate | 6 MHz | 21.1 uW |
-| 300 cycles held in reset | 12 MHz | 34.0 uW |
+| Record | Clock | First cut | Gated |
+|---|---|---|---|
+| cosimulation deck: reset, refresh frame, two conversions (3.6 us) | 12 MHz | 40.1 uW | 15.5 uW |
+| 300 cycles converting, dec alternating | 12 MHz | 42.1 uW | 17.1 uW |
+| the same at half the clock rate | 6 MHz | 21.1 uW | 8.6 uW |
+| 300 cycles held in reset | 12 MHz | 34.0 uW | 10.2 uW |
 
 | Netlist | Value |
 |---|---|
-| cells | 182 |
-| flip-flops (sg13g2_dfrbpq_1) | 52 |
-| area | 3875 um2 |
+| cells | 208 |
+| flip-flops (sg13g2_dfrbpq_1) | 42, of which 37 behind gates |
+| clock gates (sg13g2_lgcp_1) | 5 |
+| area | 3663 um2 |
+
+## Timing
+
+OpenSTA on the synthesised netlist before placement, 12 MHz, 5% derate, propagated clock (the gates' delay is the only latency), dec settling within 30 ns of the falling edge:
+
+| Corner | Setup slack | Hold slack |
+|---|---|---|
+| slow, 1.08 V, 125 C | 11.0 ns | 0.22 ns |
+| fast, 1.32 V, -40 C | 11.4 ns | 0.09 ns |
+
+The setup slack is that of dec; every gate's enable is timed, with over 80 ns of setup slack. Routing, the clock tree and the stock flow's own corners are not run yet. The stock flow's platform lists sg13g2_lgcp_1 among its cells not to use, but its synthesis script passes that list only to abc and dfflibmap, which leave instantiated cells alone; this is read from the script, not run. The flow must read the RTL with ARGOT_STDCELL in VERILOG_DEFINES.
 
 ## Verification
 
 | Test | What it runs |
 |---|---|
 | tests/test_controller_cosim.py | tests/cases/controller_cosim.sp in ngspice: reset, refresh timing, two conversions (codes 1023 and 341), done count, MSB trial on both DACs |
-| tests/test_controller_logic.py | tests/cases/argot_ctrl_tb.sv in Icarus against its reference model, on the RTL and on the netlist: 204 conversions, 3 refresh frames, a reset in the middle of a frame, unknown outputs in reset |
-| tests/test_controller_power.py | known answer, half clock rate, reset-only record, the cosimulation record, missing and damaged records |
+| tests/test_controller_logic.py | tests/cases/argot_ctrl_tb.sv in Icarus against its reference model, on the RTL and on the netlist: 204 conversions, 3 refresh frames, a reset in the middle of a frame, unknown outputs in reset; on the RTL, tests/cases/argot_ctrl_hazard.sv counts edges that change both convert and code |
+| tests/test_controller_power.py | known answer, half clock rate, reset-only record, the cosimulation record, the 20 uW budget on both, missing and damaged records |
+| tests/test_controller_timing.py | setup and hold slack at the slow and fast corners, as in the table above, and a timed enable on each gate |
