@@ -103,6 +103,9 @@ cdone done 0 5f
 .tran 1n 17.45u 0 5n
 
 .control
+* an xspice device drops trtol to 1 for the whole circuit, which slows the run 1.5 times;
+* keep ngspice's default of 7, the one the core benches run with
+set xtrtol=7
 run
 
 * power over the 16 conversion frames, refresh frame excluded
