@@ -80,7 +80,7 @@ xinput vdd top vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 .options method=gear reltol=1e-4
 .save v(top) v(gate) v(vin) v(sample) v(track) v(vdd) v(vrefp) v(vrefn) v(vcm)
 .save v(b9) v(b8) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(dummy)
-.save v(xswitch.sample_bar) v(xswitch.pull) v(xswitch.pull_bar) v(xswitch.delay1) v(xswitch.delay2) v(xswitch.boot_top) v(xswitch.boot_bottom) v(xswitch.pass_gate)
+.save v(xswitch.sample_bar) v(xswitch.pull) v(xswitch.bottom_hold) v(xswitch.hold_stack) v(xswitch.hold_bar) v(xswitch.hold_late) v(xswitch.pull_stack) v(xswitch.delay1) v(xswitch.delay2) v(xswitch.boot_top) v(xswitch.boot_bottom) v(xswitch.pass_gate)
 .save v(xdac.sample_bar) v(xdac.delay1) v(xdac.delay2) v(xdac.late_bar) v(xdac.sample_late)
 .save v(xdac.bar512) v(xdac.nora512) v(xdac.norb512) v(xdac.norc512) v(xdac.nor512) v(xdac.pgate512) v(xdac.nand512) v(xdac.nanda512) v(xdac.nandb512) v(xdac.nandc512) v(xdac.ngate512) v(xdac.plate512)
 .save v(xdac.bar256) v(xdac.nora256) v(xdac.norb256) v(xdac.norc256) v(xdac.nor256) v(xdac.pgate256) v(xdac.nand256) v(xdac.nanda256) v(xdac.nandb256) v(xdac.nandc256) v(xdac.ngate256) v(xdac.plate256)
@@ -94,7 +94,7 @@ xinput vdd top vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 .save v(xdac.bar1) v(xdac.nora1) v(xdac.norb1) v(xdac.norc1) v(xdac.nor1) v(xdac.pgate1) v(xdac.nand1) v(xdac.nanda1) v(xdac.nandb1) v(xdac.nandc1) v(xdac.ngate1) v(xdac.plate1)
 .save v(xdac.bardummy) v(xdac.noradummy) v(xdac.norbdummy) v(xdac.norcdummy) v(xdac.nordummy) v(xdac.pgatedummy) v(xdac.nanddummy) v(xdac.nandadummy) v(xdac.nandbdummy) v(xdac.nandcdummy) v(xdac.ngatedummy) v(xdac.platedummy)
 
-.csparam t0={t0} t_code={t_code} t_hold={t_hold} t_settle={t_settle} t_final={t_final} stop={t_final + 1n}
+.csparam t_hold={t_hold} t_settle={t_settle} t_final={t_final} stop={t_final + 1n}
 .csparam half={vdd/2} lsb_side={lsb_side} carray={carray} cpar={cpar} high_units={high_units}
 .csparam vin_level={vin} vrefp_level={vrefp} vrefn_level={vrefn}
 
@@ -185,19 +185,25 @@ foreach word b9 512 b8 256 b7 128 b6 64 b5 32 b4 16 b3 8 b2 4 b1 2 b0 1 dummy du
       set table = ( $table xswitch.mpinv v(xswitch.sample_bar) v(sample) v(vdd) v(vdd) -1 )
       set table = ( $table xswitch.mninv v(xswitch.sample_bar) v(sample) 0 0 1 )
       set table = ( $table xswitch.mpbuf v(xswitch.pull) v(xswitch.sample_bar) v(vdd) v(vdd) -1 )
-      set table = ( $table xswitch.mnbuf v(xswitch.pull) v(xswitch.sample_bar) 0 0 1 )
+      set table = ( $table xswitch.mnbuf v(xswitch.pull_stack) v(xswitch.sample_bar) 0 0 1 )
+      set table = ( $table xswitch.mnlate v(xswitch.pull) v(xswitch.hold_late) v(xswitch.pull_stack) 0 1 )
+      set table = ( $table xswitch.mpholdbar v(xswitch.hold_bar) v(xswitch.bottom_hold) v(vdd) v(vdd) -1 )
+      set table = ( $table xswitch.mnholdbar v(xswitch.hold_bar) v(xswitch.bottom_hold) 0 0 1 )
+      set table = ( $table xswitch.mpholdlate v(xswitch.hold_late) v(xswitch.hold_bar) v(vdd) v(vdd) -1 )
+      set table = ( $table xswitch.mnholdlate v(xswitch.hold_late) v(xswitch.hold_bar) 0 0 1 )
       set table = ( $table xswitch.mpdelay1 v(xswitch.delay1) v(xswitch.pull) v(vdd) v(vdd) -1 )
       set table = ( $table xswitch.mndelay1 v(xswitch.delay1) v(xswitch.pull) 0 0 1 )
       set table = ( $table xswitch.mpdelay2 v(xswitch.delay2) v(xswitch.delay1) v(vdd) v(vdd) -1 )
       set table = ( $table xswitch.mndelay2 v(xswitch.delay2) v(xswitch.delay1) 0 0 1 )
-      set table = ( $table xswitch.mpdelay v(xswitch.pull_bar) v(xswitch.delay2) v(vdd) v(vdd) -1 )
-      set table = ( $table xswitch.mndelay v(xswitch.pull_bar) v(xswitch.delay2) 0 0 1 )
+      set table = ( $table xswitch.mpholda v(xswitch.bottom_hold) v(sample) v(vdd) v(vdd) -1 )
+      set table = ( $table xswitch.mpholdb v(xswitch.bottom_hold) v(xswitch.delay2) v(vdd) v(vdd) -1 )
+      set table = ( $table xswitch.mnholda v(xswitch.hold_stack) v(sample) 0 0 1 )
+      set table = ( $table xswitch.mnholdb v(xswitch.bottom_hold) v(xswitch.delay2) v(xswitch.hold_stack) 0 1 )
       set table = ( $table xswitch.mcascode v(gate) v(vdd) v(xswitch.pull) 0 1 )
       set table = ( $table xswitch.mcharge v(xswitch.boot_top) v(gate) v(vdd) v(xswitch.boot_top) -1 )
       set table = ( $table xswitch.mpass v(gate) v(xswitch.pass_gate) v(xswitch.boot_top) v(xswitch.boot_top) -1 )
       set table = ( $table xswitch.minput v(vin) v(gate) v(xswitch.boot_bottom) 0 1 )
-      set table = ( $table xswitch.mdischarge v(xswitch.boot_bottom) v(xswitch.sample_bar) 0 0 1 )
-      set table = ( $table xswitch.mhold v(xswitch.boot_bottom) v(xswitch.pull_bar) 0 0 1 )
+      set table = ( $table xswitch.mdischarge v(xswitch.boot_bottom) v(xswitch.bottom_hold) 0 0 1 )
       set table = ( $table xswitch.mrelease v(xswitch.pass_gate) v(xswitch.pull) v(vdd) v(vdd) -1 )
       set table = ( $table xswitch.mstart v(xswitch.pass_gate) v(xswitch.pull) v(xswitch.boot_bottom) 0 1 )
       set table = ( $table xswitch.mfollow v(xswitch.pass_gate) v(gate) v(xswitch.boot_bottom) 0 1 )

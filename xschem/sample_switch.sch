@@ -29,8 +29,8 @@ C {lab_pin.sym} 20 -130 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -100 0 0 {name=l10 sig_type=std_logic lab=sample_bar}
 C {lab_pin.sym} 20 -70 0 0 {name=l11 sig_type=std_logic lab=pull}
 C {lab_pin.sym} 20 -100 0 0 {name=l12 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNBUF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l13 sig_type=std_logic lab=pull}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNBUF l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l13 sig_type=std_logic lab=pull_stack}
 C {lab_pin.sym} -20 0 0 0 {name=l14 sig_type=std_logic lab=sample_bar}
 C {lab_pin.sym} 20 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l16 sig_type=std_logic lab=vss}
@@ -50,8 +50,8 @@ C {lab_pin.sym} 620 -130 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -100 0 0 {name=l24 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 620 -70 0 0 {name=l25 sig_type=std_logic lab=boot_top}
 C {lab_pin.sym} 620 -100 0 0 {name=l26 sig_type=std_logic lab=boot_top}
-T {boot_top to gate, 2 um, well on boot_top} 660 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 40 0 0 {name=MPASS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {boot_top to gate, 4 um, well on boot_top, so that the gate line follows boot_top while boot_bottom falls} 660 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 40 0 0 {name=MPASS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 10 0 0 {name=l27 sig_type=std_logic lab=boot_top}
 C {lab_pin.sym} 580 40 0 0 {name=l28 sig_type=std_logic lab=pass_gate}
 C {lab_pin.sym} 620 70 0 0 {name=l29 sig_type=std_logic lab=gate}
@@ -62,10 +62,10 @@ C {lab_pin.sym} 620 150 0 0 {name=l31 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 580 180 0 0 {name=l32 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 620 210 0 0 {name=l33 sig_type=std_logic lab=boot_bottom}
 C {lab_pin.sym} 620 180 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {boot_bottom to ground from the end of track, 6 um: with the pass device still on, the boot capacitor takes the gate line down to about VDD before pull falls, so the cascode never sees vin + VDD} 660 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 320 0 0 {name=MDISCHARGE l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {boot_bottom to ground in hold, 4 um: from the end of track, with the pass device still on, the boot capacitor takes the gate line down to about VDD before pull falls, so the cascode never sees vin + VDD} 660 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 320 0 0 {name=MDISCHARGE l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 290 0 0 {name=l35 sig_type=std_logic lab=boot_bottom}
-C {lab_pin.sym} 580 320 0 0 {name=l36 sig_type=std_logic lab=sample_bar}
+C {lab_pin.sym} 580 320 0 0 {name=l36 sig_type=std_logic lab=bottom_hold}
 C {lab_pin.sym} 620 350 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 320 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {pass_gate to VDD once pull falls, 1 um so that it overrides MFOLLOW} 1060 -140 0 0 0.2 0.2 {}
@@ -90,23 +90,6 @@ T {estimated wire load, boot_top and the n-well} 1300 -60 0 0 0.2 0.2 {}
 C {capa.sym} 1300 0 0 0 {name=CWBOOT m=1 value=10f}
 C {lab_pin.sym} 1300 -30 0 0 {name=l51 sig_type=std_logic lab=boot_top}
 C {lab_pin.sym} 1300 30 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {pull_bar, three inverters after pull: boot_bottom stays grounded until the gate line has risen, so it is never kicked below ground} 200 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 260 0 0 {name=MPDELAY l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 230 0 0 {name=l53 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 180 260 0 0 {name=l54 sig_type=std_logic lab=delay2}
-C {lab_pin.sym} 220 290 0 0 {name=l55 sig_type=std_logic lab=pull_bar}
-C {lab_pin.sym} 220 260 0 0 {name=l56 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 360 0 0 {name=MNDELAY l=0.4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 330 0 0 {name=l57 sig_type=std_logic lab=pull_bar}
-C {lab_pin.sym} 180 360 0 0 {name=l58 sig_type=std_logic lab=delay2}
-C {lab_pin.sym} 220 390 0 0 {name=l59 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 360 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {boot_bottom to ground at the start of track} 660 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 460 0 0 {name=MHOLD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 430 0 0 {name=l61 sig_type=std_logic lab=boot_bottom}
-C {lab_pin.sym} 580 460 0 0 {name=l62 sig_type=std_logic lab=pull_bar}
-C {lab_pin.sym} 620 490 0 0 {name=l63 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 460 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MPDELAY1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 260 0 0 {name=l66 sig_type=std_logic lab=pull}
@@ -127,3 +110,56 @@ C {lab_pin.sym} 20 530 0 0 {name=l77 sig_type=std_logic lab=delay2}
 C {lab_pin.sym} -20 560 0 0 {name=l78 sig_type=std_logic lab=delay1}
 C {lab_pin.sym} 20 590 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 560 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {bottom_hold = NAND(sample, delay2): rises one gate after sample falls, and falls only after pull and two more inverters, so boot_bottom stays grounded until the gate line has risen and is never kicked below ground. CDELAY on delay2 sets that wait and keeps delay2 stiff against coupling.} 200 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 260 0 0 {name=MPHOLDA l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 230 0 0 {name=l81 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 260 0 0 {name=l82 sig_type=std_logic lab=sample}
+C {lab_pin.sym} 220 290 0 0 {name=l83 sig_type=std_logic lab=bottom_hold}
+C {lab_pin.sym} 220 260 0 0 {name=l84 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 360 0 0 {name=MPHOLDB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 330 0 0 {name=l85 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 360 0 0 {name=l86 sig_type=std_logic lab=delay2}
+C {lab_pin.sym} 220 390 0 0 {name=l87 sig_type=std_logic lab=bottom_hold}
+C {lab_pin.sym} 220 360 0 0 {name=l88 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 460 0 0 {name=MNHOLDA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 430 0 0 {name=l89 sig_type=std_logic lab=hold_stack}
+C {lab_pin.sym} 180 460 0 0 {name=l90 sig_type=std_logic lab=sample}
+C {lab_pin.sym} 220 490 0 0 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 460 0 0 {name=l92 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 560 0 0 {name=MNHOLDB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 530 0 0 {name=l93 sig_type=std_logic lab=bottom_hold}
+C {lab_pin.sym} 180 560 0 0 {name=l94 sig_type=std_logic lab=delay2}
+C {lab_pin.sym} 220 590 0 0 {name=l95 sig_type=std_logic lab=hold_stack}
+C {lab_pin.sym} 220 560 0 0 {name=l96 sig_type=std_logic lab=vss}
+T {pull falls only once hold_late is high, two inverters after bottom_hold, so boot_bottom has taken the gate line down before the cascode conducts} -200 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 760 0 0 {name=MNLATE l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 730 0 0 {name=l97 sig_type=std_logic lab=pull}
+C {lab_pin.sym} -20 760 0 0 {name=l98 sig_type=std_logic lab=hold_late}
+C {lab_pin.sym} 20 790 0 0 {name=l99 sig_type=std_logic lab=pull_stack}
+C {lab_pin.sym} 20 760 0 0 {name=l100 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 760 0 0 {name=MPHOLDBAR l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 730 0 0 {name=l101 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 760 0 0 {name=l102 sig_type=std_logic lab=bottom_hold}
+C {lab_pin.sym} 220 790 0 0 {name=l103 sig_type=std_logic lab=hold_bar}
+C {lab_pin.sym} 220 760 0 0 {name=l104 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 860 0 0 {name=MNHOLDBAR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 830 0 0 {name=l105 sig_type=std_logic lab=hold_bar}
+C {lab_pin.sym} 180 860 0 0 {name=l106 sig_type=std_logic lab=bottom_hold}
+C {lab_pin.sym} 220 890 0 0 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 860 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 760 0 0 {name=MPHOLDLATE l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 730 0 0 {name=l109 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 760 0 0 {name=l110 sig_type=std_logic lab=hold_bar}
+C {lab_pin.sym} 420 790 0 0 {name=l111 sig_type=std_logic lab=hold_late}
+C {lab_pin.sym} 420 760 0 0 {name=l112 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 860 0 0 {name=MNHOLDLATE l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 830 0 0 {name=l113 sig_type=std_logic lab=hold_late}
+C {lab_pin.sym} 380 860 0 0 {name=l114 sig_type=std_logic lab=hold_bar}
+C {lab_pin.sym} 420 890 0 0 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 860 0 0 {name=l116 sig_type=std_logic lab=vss}
+T {MPHOLDA 4 um: bottom_hold rises within a gate delay at the end of track. MNHOLDB 0.5 um: little coupling from bottom_hold into delay2.} 200 620 0 0 0.2 0.2 {}
+T {pull stack, 2 um each; hold_late on top, so the middle node is never left floating low} -200 700 0 0 0.2 0.2 {}
+T {delay capacitor, 6 um square, about 60 fF: slows the rise of delay2, so boot_bottom is released after the gate line has risen} -200 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 920 0 0 {name=CDELAY model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 890 0 0 {name=l117 sig_type=std_logic lab=delay2}
+C {lab_pin.sym} 0 950 0 0 {name=l118 sig_type=std_logic lab=vss}
