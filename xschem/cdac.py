@@ -154,8 +154,8 @@ inverter("DELAY3", -100, 600, "delay2", "late_bar", 0.3, 0.6)
 inverter("LATE", 100, 200, "late_bar", "sample_late", 1.0, 2.0)
 
 # top plate
-mos("n", "MTOP", -400, 600, "top", "track", "vcm", "vss", 12.0,
-    "12 um, 120 ohm: holds the top plate while the bottom plates step at the start of track")
+mos("n", "MTOP", -400, 600, "top", "track", "vcm", "vss", 4.0,
+    "4 um, 350 ohm: 2.3 ns with 6.5 pF, 50 tau in track")
 wire_load("CWTOP", -400, 800, "top", "80f", "estimated wire load, top plate routing")
 wire_load("CWGATE", -400, 1000, "gate", "50f", "estimated wire load, gate line across the array")
 wire_load("CWSAMPLE", -400, 1200, "sample", "30f", "estimated wire load, sample line")
