@@ -43,6 +43,9 @@ xload decn dec vdd vss driver
 vref ref 0 dc 0 ac 1
 bhold_p xcore.xcomparator.xp 0 i='hold > 0 ? ghold*(v(xcore.xcomparator.xp) - level - v(ref)/2) : 0'
 bhold_n xcore.xcomparator.xn 0 i='hold > 0 ? ghold*(v(xcore.xcomparator.xn) - level + v(ref)/2) : 0'
+* the operating point of a held evaluation may settle with the comparator's stop latch set, which
+* cuts the first-stage tail, so the latch is held clear
+bhold_run xcore.xcomparator.run 0 i='hold > 0 ? ghold*(v(xcore.xcomparator.run) - vdd) : 0'
 
 .csparam half='vdd/2' start='0.5*tclk' stop='tclk' probe_v=probe
 

@@ -143,28 +143,163 @@ C {lab_pin.sym} 500 1580 0 0 {name=l82 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 540 1610 0 0 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 1580 0 0 {name=l84 sig_type=std_logic lab=vss}
 T {dump drive} 580 1620 0 0 0.2 0.2 {}
-T {precharge, two switches in series for lower hold leakage} 0 1640 0 0 0.3 0.3 {}
+T {precharge, two switches in series; their gate is boosted above vdd while off} 0 1640 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1760 0 0 {name=P1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1790 0 0 {name=l85 sig_type=std_logic lab=pm}
-C {lab_pin.sym} -20 1760 0 0 {name=l86 sig_type=std_logic lab=preb}
+C {lab_pin.sym} -20 1760 0 0 {name=l86 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 20 1730 0 0 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1760 0 0 {name=l88 sig_type=std_logic lab=vdd}
 T {series pair restores 2 pF within the 5 precharge cycles} 60 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1760 0 0 {name=P2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1790 0 0 {name=l89 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 500 1760 0 0 {name=l90 sig_type=std_logic lab=preb}
+C {lab_pin.sym} 500 1760 0 0 {name=l90 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 540 1730 0 0 {name=l91 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 540 1760 0 0 {name=l92 sig_type=std_logic lab=vdd}
 T {series pair} 580 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1760 0 0 {name=P3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1790 0 0 {name=l93 sig_type=std_logic lab=nm}
-C {lab_pin.sym} 1020 1760 0 0 {name=l94 sig_type=std_logic lab=preb}
+C {lab_pin.sym} 1020 1760 0 0 {name=l94 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 1060 1730 0 0 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 1760 0 0 {name=l96 sig_type=std_logic lab=vdd}
 T {series pair} 1100 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=P4 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1950 0 0 {name=l97 sig_type=std_logic lab=bn}
-C {lab_pin.sym} -20 1920 0 0 {name=l98 sig_type=std_logic lab=preb}
+C {lab_pin.sym} -20 1920 0 0 {name=l98 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 20 1890 0 0 {name=l99 sig_type=std_logic lab=nm}
 C {lab_pin.sym} 20 1920 0 0 {name=l100 sig_type=std_logic lab=vdd}
 T {series pair} 60 1960 0 0 0.2 0.2 {}
+T {precharge gate boost} 0 1980 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=BU l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 0 {name=l101 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 2100 0 0 {name=l102 sig_type=std_logic lab=lift}
+C {lab_pin.sym} 20 2130 0 0 {name=l103 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 20 2100 0 0 {name=l104 sig_type=std_logic lab=vss}
+T {raises boost to a threshold below vdd before the kick; its gate is at vcm afterwards} 60 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2100 0 0 {name=BC l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2070 0 0 {name=l105 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 500 2100 0 0 {name=l106 sig_type=std_logic lab=guard}
+C {lab_pin.sym} 540 2130 0 0 {name=l107 sig_type=std_logic lab=bx}
+C {lab_pin.sym} 540 2100 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {cascode: no channel or gate pair sees more than vdd} 580 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2100 0 0 {name=BD l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2070 0 0 {name=l109 sig_type=std_logic lab=bx}
+C {lab_pin.sym} 1020 2100 0 0 {name=l110 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 1060 2130 0 0 {name=l111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 2100 0 0 {name=l112 sig_type=std_logic lab=vss}
+T {grounds boost in precharge} 1100 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2260 0 0 {name=BH l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2290 0 0 {name=l113 sig_type=std_logic lab=bx}
+C {lab_pin.sym} -20 2260 0 0 {name=l114 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 20 2230 0 0 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2260 0 0 {name=l116 sig_type=std_logic lab=vdd}
+T {holds the cascode source at vdd, so the cascode is off with its gate 1 V below} 60 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 2260 0 0 {name=CB model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 520 2230 0 0 {name=l117 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 520 2290 0 0 {name=l118 sig_type=std_logic lab=kick}
+T {kick: with CL, lifts boost 0.26 V above vdd at ff_hot, 0.14 V at tt} 580 2300 0 0 0.2 0.2 {}
+C {capa.sym} 1040 2260 0 0 {name=CW3 m=1 value=2f}
+C {lab_pin.sym} 1040 2230 0 0 {name=l119 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 1040 2290 0 0 {name=l120 sig_type=std_logic lab=vss}
+T {estimated wire load} 1100 2300 0 0 0.2 0.2 {}
+T {off gates at vcm: an nmos at zero gate voltage leaks nanoamperes at ff_hot, and vcm keeps every pair within vdd} 0 2300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2420 0 0 {name=GD1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2450 0 0 {name=l121 sig_type=std_logic lab=guard}
+C {lab_pin.sym} -20 2420 0 0 {name=l122 sig_type=std_logic lab=preb}
+C {lab_pin.sym} 20 2390 0 0 {name=l123 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2420 0 0 {name=l124 sig_type=std_logic lab=vdd}
+T {minimum} 60 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2420 0 0 {name=GD2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2390 0 0 {name=l125 sig_type=std_logic lab=guard}
+C {lab_pin.sym} 500 2420 0 0 {name=l126 sig_type=std_logic lab=preb}
+C {lab_pin.sym} 540 2450 0 0 {name=l127 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 540 2420 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {low level at vcm} 580 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2420 0 0 {name=LF1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 2450 0 0 {name=l129 sig_type=std_logic lab=lf}
+C {lab_pin.sym} 1020 2420 0 0 {name=l130 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 1060 2390 0 0 {name=l131 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 2420 0 0 {name=l132 sig_type=std_logic lab=vdd}
+T {nor of pre and kick: lift is high from the end of pre to the kick} 1100 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2580 0 0 {name=LF2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2610 0 0 {name=l133 sig_type=std_logic lab=lift}
+C {lab_pin.sym} -20 2580 0 0 {name=l134 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 20 2550 0 0 {name=l135 sig_type=std_logic lab=lf}
+C {lab_pin.sym} 20 2580 0 0 {name=l136 sig_type=std_logic lab=vdd}
+T {stacked nor} 60 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2580 0 0 {name=LF3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2550 0 0 {name=l137 sig_type=std_logic lab=lift}
+C {lab_pin.sym} 500 2580 0 0 {name=l138 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 540 2610 0 0 {name=l139 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 2580 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {ground in precharge} 580 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2580 0 0 {name=LF4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2550 0 0 {name=l141 sig_type=std_logic lab=lift}
+C {lab_pin.sym} 1020 2580 0 0 {name=l142 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1060 2610 0 0 {name=l143 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1060 2580 0 0 {name=l144 sig_type=std_logic lab=vss}
+T {vcm while boost is lifted} 1100 2620 0 0 0.2 0.2 {}
+T {kick: falls with pre, rises a few ns after pre falls} 0 2620 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2740 0 0 {name=KD1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2770 0 0 {name=l300 sig_type=std_logic lab=pred1}
+C {lab_pin.sym} -20 2740 0 0 {name=l301 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 20 2710 0 0 {name=l302 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2740 0 0 {name=l303 sig_type=std_logic lab=vdd}
+T {weak, into CD: the delay} 60 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2740 0 0 {name=KD2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2710 0 0 {name=l304 sig_type=std_logic lab=pred1}
+C {lab_pin.sym} 500 2740 0 0 {name=l305 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 540 2770 0 0 {name=l306 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 2740 0 0 {name=l307 sig_type=std_logic lab=vss}
+T {weak, into CD} 580 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 2740 0 0 {name=CD model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 2710 0 0 {name=l308 sig_type=std_logic lab=pred1}
+C {lab_pin.sym} 1040 2770 0 0 {name=l309 sig_type=std_logic lab=vss}
+T {delay cap: lets BU finish the lift before the kick; a long-gate chain with no load kicked its outputs 0.5 V past the rails} 1100 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2900 0 0 {name=KD3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2930 0 0 {name=l310 sig_type=std_logic lab=pred}
+C {lab_pin.sym} -20 2900 0 0 {name=l311 sig_type=std_logic lab=pred1}
+C {lab_pin.sym} 20 2870 0 0 {name=l312 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2900 0 0 {name=l313 sig_type=std_logic lab=vdd}
+T {minimum} 60 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2900 0 0 {name=KD4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2870 0 0 {name=l314 sig_type=std_logic lab=pred}
+C {lab_pin.sym} 500 2900 0 0 {name=l315 sig_type=std_logic lab=pred1}
+C {lab_pin.sym} 540 2930 0 0 {name=l316 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 2900 0 0 {name=l317 sig_type=std_logic lab=vss}
+T {minimum} 580 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 3060 0 0 {name=KN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 3090 0 0 {name=l177 sig_type=std_logic lab=kn}
+C {lab_pin.sym} 1020 3060 0 0 {name=l178 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 1060 3030 0 0 {name=l179 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 3060 0 0 {name=l180 sig_type=std_logic lab=vdd}
+T {nor of pre and its delayed copy} 1100 3100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3220 0 0 {name=KN2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3250 0 0 {name=l181 sig_type=std_logic lab=kick}
+C {lab_pin.sym} -20 3220 0 0 {name=l182 sig_type=std_logic lab=pred}
+C {lab_pin.sym} 20 3190 0 0 {name=l183 sig_type=std_logic lab=kn}
+C {lab_pin.sym} 20 3220 0 0 {name=l184 sig_type=std_logic lab=vdd}
+T {stacked nor} 60 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3220 0 0 {name=KN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 3190 0 0 {name=l185 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 500 3220 0 0 {name=l186 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 540 3250 0 0 {name=l187 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 3220 0 0 {name=l188 sig_type=std_logic lab=vss}
+T {falls with pre, before boost is grounded} 580 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3220 0 0 {name=KN4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 3190 0 0 {name=l189 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1020 3220 0 0 {name=l190 sig_type=std_logic lab=pred}
+C {lab_pin.sym} 1060 3250 0 0 {name=l191 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 3220 0 0 {name=l192 sig_type=std_logic lab=vss}
+T {nor} 1100 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3400 0 0 {name=CL model=cap_cmim w=3.3u l=3.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 3370 0 0 {name=l200 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 0 3430 0 0 {name=l201 sig_type=std_logic lab=vdd}
+T {divider with CB; also holds boost against about 6 pA of junction leakage for 200 us} 60 3440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 3400 0 0 {name=CG model=cap_cmim w=1.6u l=1.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 520 3370 0 0 {name=l400 sig_type=std_logic lab=guard}
+C {lab_pin.sym} 520 3430 0 0 {name=l401 sig_type=std_logic lab=vss}
+T {damps the edge coupled from preb, which took guard 0.14 V above vdd} 580 3440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 3400 0 0 {name=CF model=cap_cmim w=1.6u l=1.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 3370 0 0 {name=l402 sig_type=std_logic lab=lift}
+C {lab_pin.sym} 1040 3430 0 0 {name=l403 sig_type=std_logic lab=vss}
+T {damps the kick coupled into lift, which took the BU gate-source pair past 1.32 V} 1100 3440 0 0 0.2 0.2 {}

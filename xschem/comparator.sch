@@ -15,7 +15,7 @@ C {opin.sym} -400 -20 0 0 {name=p8 lab=outn}
 C {opin.sym} -400 20 0 0 {name=p9 lab=dec}
 C {iopin.sym} -400 60 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -400 100 0 0 {name=p11 lab=vss}
-T {clock inverter} 0 120 0 0 0.3 0.3 {}
+T {clock inverter, clears the stop latch} 0 120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=IE l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l1 sig_type=std_logic lab=evalb}
 C {lab_pin.sym} -20 240 0 0 {name=l2 sig_type=std_logic lab=eval}
@@ -31,7 +31,7 @@ T {minimum length} 580 280 0 0 0.2 0.2 {}
 T {first stage} 0 300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 420 0 0 {name=TAIL l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l9 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -20 420 0 0 {name=l10 sig_type=std_logic lab=evalb}
+C {lab_pin.sym} -20 420 0 0 {name=l10 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 20 390 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 420 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {long and narrow: limits the tail to about 5 uA for gain and noise} 60 460 0 0 0.2 0.2 {}
@@ -49,13 +49,13 @@ C {lab_pin.sym} 1060 420 0 0 {name=l20 sig_type=std_logic lab=bn}
 T {own n-well, body on bn} 1100 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 580 0 0 {name=RS1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 550 0 0 {name=l21 sig_type=std_logic lab=xp}
-C {lab_pin.sym} -20 580 0 0 {name=l22 sig_type=std_logic lab=evalb}
+C {lab_pin.sym} -20 580 0 0 {name=l22 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 20 610 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 580 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {reset only, kept small to load xp little} 60 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 580 0 0 {name=RS2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 550 0 0 {name=l25 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 500 580 0 0 {name=l26 sig_type=std_logic lab=evalb}
+C {lab_pin.sym} 500 580 0 0 {name=l26 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 540 610 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 580 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {reset only} 580 620 0 0 0.2 0.2 {}
@@ -243,3 +243,164 @@ C {capa.sym} 1040 2740 0 0 {name=CW4 m=1 value=2f}
 C {lab_pin.sym} 1040 2710 0 0 {name=l143 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1040 2770 0 0 {name=l144 sig_type=std_logic lab=vss}
 T {estimated wire load, to the detector and latch} 1100 2780 0 0 0.2 0.2 {}
+T {first-stage stop: once decided, the tail is cut and the first stage reset until eval falls} 0 2820 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2940 0 0 {name=CI1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 0 {name=l145 sig_type=std_logic lab=calb}
+C {lab_pin.sym} -20 2940 0 0 {name=l146 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 20 2910 0 0 {name=l147 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2940 0 0 {name=l148 sig_type=std_logic lab=vdd}
+T {minimum} 60 2980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2940 0 0 {name=CI2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2910 0 0 {name=l149 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 500 2940 0 0 {name=l150 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 540 2970 0 0 {name=l151 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 2940 0 0 {name=l152 sig_type=std_logic lab=vss}
+T {minimum} 580 2980 0 0 0.2 0.2 {}
+T {decided: either output fell with the latch closed; never during cal, where the detector must keep its state until eval falls} 0 2980 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3100 0 0 {name=DN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 3070 0 0 {name=l161 sig_type=std_logic lab=doneb}
+C {lab_pin.sym} 1020 3100 0 0 {name=l162 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 1060 3130 0 0 {name=l163 sig_type=std_logic lab=dn2}
+C {lab_pin.sym} 1060 3100 0 0 {name=l164 sig_type=std_logic lab=vss}
+T {minimum} 1100 3140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3260 0 0 {name=DN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3230 0 0 {name=l165 sig_type=std_logic lab=dn2}
+C {lab_pin.sym} -20 3260 0 0 {name=l166 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 20 3290 0 0 {name=l167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 3260 0 0 {name=l168 sig_type=std_logic lab=vss}
+T {minimum} 60 3300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3260 0 0 {name=DN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 3230 0 0 {name=l169 sig_type=std_logic lab=dn2}
+C {lab_pin.sym} 500 3260 0 0 {name=l170 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 540 3290 0 0 {name=l171 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 3260 0 0 {name=l172 sig_type=std_logic lab=vss}
+T {minimum} 580 3300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 3420 0 0 {name=DP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 3450 0 0 {name=l181 sig_type=std_logic lab=doneb}
+C {lab_pin.sym} 500 3420 0 0 {name=l182 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 540 3390 0 0 {name=l183 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 3420 0 0 {name=l184 sig_type=std_logic lab=vdd}
+T {minimum} 580 3460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 3420 0 0 {name=DP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 3450 0 0 {name=l185 sig_type=std_logic lab=dp2}
+C {lab_pin.sym} 1020 3420 0 0 {name=l186 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 1060 3390 0 0 {name=l187 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 3420 0 0 {name=l188 sig_type=std_logic lab=vdd}
+T {minimum} 1100 3460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3580 0 0 {name=DP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3610 0 0 {name=l189 sig_type=std_logic lab=doneb}
+C {lab_pin.sym} -20 3580 0 0 {name=l190 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 20 3550 0 0 {name=l191 sig_type=std_logic lab=dp2}
+C {lab_pin.sym} 20 3580 0 0 {name=l192 sig_type=std_logic lab=vdd}
+T {minimum} 60 3620 0 0 0.2 0.2 {}
+T {delay, so the latch settles before the outputs reset} 0 3620 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3740 0 0 {name=DL1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3770 0 0 {name=l193 sig_type=std_logic lab=late1}
+C {lab_pin.sym} -20 3740 0 0 {name=l194 sig_type=std_logic lab=doneb}
+C {lab_pin.sym} 20 3710 0 0 {name=l195 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 3740 0 0 {name=l196 sig_type=std_logic lab=vdd}
+T {long: delay} 60 3780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3740 0 0 {name=DL2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 3710 0 0 {name=l197 sig_type=std_logic lab=late1}
+C {lab_pin.sym} 500 3740 0 0 {name=l198 sig_type=std_logic lab=doneb}
+C {lab_pin.sym} 540 3770 0 0 {name=l199 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 3740 0 0 {name=l200 sig_type=std_logic lab=vss}
+T {long: delay} 580 3780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 3740 0 0 {name=DL3 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 3770 0 0 {name=l201 sig_type=std_logic lab=late2}
+C {lab_pin.sym} 1020 3740 0 0 {name=l202 sig_type=std_logic lab=late1}
+C {lab_pin.sym} 1060 3710 0 0 {name=l203 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 3740 0 0 {name=l204 sig_type=std_logic lab=vdd}
+T {long: delay} 1100 3780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3900 0 0 {name=DL4 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3870 0 0 {name=l205 sig_type=std_logic lab=late2}
+C {lab_pin.sym} -20 3900 0 0 {name=l206 sig_type=std_logic lab=late1}
+C {lab_pin.sym} 20 3930 0 0 {name=l207 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 3900 0 0 {name=l208 sig_type=std_logic lab=vss}
+T {long: delay} 60 3940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 3900 0 0 {name=DL5 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 3930 0 0 {name=l209 sig_type=std_logic lab=done}
+C {lab_pin.sym} 500 3900 0 0 {name=l210 sig_type=std_logic lab=late2}
+C {lab_pin.sym} 540 3870 0 0 {name=l211 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 3900 0 0 {name=l212 sig_type=std_logic lab=vdd}
+T {long: delay} 580 3940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3900 0 0 {name=DL6 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 3870 0 0 {name=l213 sig_type=std_logic lab=done}
+C {lab_pin.sym} 1020 3900 0 0 {name=l214 sig_type=std_logic lab=late2}
+C {lab_pin.sym} 1060 3930 0 0 {name=l215 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 3900 0 0 {name=l216 sig_type=std_logic lab=vss}
+T {long: delay} 1100 3940 0 0 0.2 0.2 {}
+T {stop latch, cleared while eval is low} 0 3940 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4060 0 0 {name=SA1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4090 0 0 {name=l217 sig_type=std_logic lab=sa}
+C {lab_pin.sym} -20 4060 0 0 {name=l218 sig_type=std_logic lab=evalb}
+C {lab_pin.sym} 20 4030 0 0 {name=l219 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 4060 0 0 {name=l220 sig_type=std_logic lab=vdd}
+T {stacked nor} 60 4100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 4060 0 0 {name=SA2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 4090 0 0 {name=l221 sig_type=std_logic lab=stop}
+C {lab_pin.sym} 500 4060 0 0 {name=l222 sig_type=std_logic lab=run}
+C {lab_pin.sym} 540 4030 0 0 {name=l223 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 540 4060 0 0 {name=l224 sig_type=std_logic lab=vdd}
+T {stacked nor} 580 4100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 4060 0 0 {name=SA3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 4030 0 0 {name=l225 sig_type=std_logic lab=stop}
+C {lab_pin.sym} 1020 4060 0 0 {name=l226 sig_type=std_logic lab=evalb}
+C {lab_pin.sym} 1060 4090 0 0 {name=l227 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 4060 0 0 {name=l228 sig_type=std_logic lab=vss}
+T {minimum nor} 1100 4100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4220 0 0 {name=SA4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4190 0 0 {name=l229 sig_type=std_logic lab=stop}
+C {lab_pin.sym} -20 4220 0 0 {name=l230 sig_type=std_logic lab=run}
+C {lab_pin.sym} 20 4250 0 0 {name=l231 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 4220 0 0 {name=l232 sig_type=std_logic lab=vss}
+T {minimum nor} 60 4260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 4220 0 0 {name=RA1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 4250 0 0 {name=l233 sig_type=std_logic lab=ra}
+C {lab_pin.sym} 500 4220 0 0 {name=l234 sig_type=std_logic lab=done}
+C {lab_pin.sym} 540 4190 0 0 {name=l235 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 4220 0 0 {name=l236 sig_type=std_logic lab=vdd}
+T {stacked nor} 580 4260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 4220 0 0 {name=RA2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 4250 0 0 {name=l237 sig_type=std_logic lab=run}
+C {lab_pin.sym} 1020 4220 0 0 {name=l238 sig_type=std_logic lab=stop}
+C {lab_pin.sym} 1060 4190 0 0 {name=l239 sig_type=std_logic lab=ra}
+C {lab_pin.sym} 1060 4220 0 0 {name=l240 sig_type=std_logic lab=vdd}
+T {stacked nor} 1100 4260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4380 0 0 {name=RA3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4350 0 0 {name=l241 sig_type=std_logic lab=run}
+C {lab_pin.sym} -20 4380 0 0 {name=l242 sig_type=std_logic lab=done}
+C {lab_pin.sym} 20 4410 0 0 {name=l243 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 4380 0 0 {name=l244 sig_type=std_logic lab=vss}
+T {minimum nor} 60 4420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4380 0 0 {name=RA4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 4350 0 0 {name=l245 sig_type=std_logic lab=run}
+C {lab_pin.sym} 500 4380 0 0 {name=l246 sig_type=std_logic lab=stop}
+C {lab_pin.sym} 540 4410 0 0 {name=l247 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 4380 0 0 {name=l248 sig_type=std_logic lab=vss}
+T {minimum nor} 580 4420 0 0 0.2 0.2 {}
+T {rst: nand of eval and run, drives the tail and the first-stage reset} 0 4420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4540 0 0 {name=NS1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4570 0 0 {name=l249 sig_type=std_logic lab=rst}
+C {lab_pin.sym} -20 4540 0 0 {name=l250 sig_type=std_logic lab=eval}
+C {lab_pin.sym} 20 4510 0 0 {name=l251 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 4540 0 0 {name=l252 sig_type=std_logic lab=vdd}
+T {sized like the clock inverter} 60 4580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 4540 0 0 {name=NS2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 4570 0 0 {name=l253 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 500 4540 0 0 {name=l254 sig_type=std_logic lab=run}
+C {lab_pin.sym} 540 4510 0 0 {name=l255 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 4540 0 0 {name=l256 sig_type=std_logic lab=vdd}
+T {sized like the clock inverter} 580 4580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 4540 0 0 {name=NS3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 4510 0 0 {name=l257 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1020 4540 0 0 {name=l258 sig_type=std_logic lab=eval}
+C {lab_pin.sym} 1060 4570 0 0 {name=l259 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 1060 4540 0 0 {name=l260 sig_type=std_logic lab=vss}
+T {stacked, twice the inverter width} 1100 4580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4700 0 0 {name=NS4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4670 0 0 {name=l261 sig_type=std_logic lab=ns}
+C {lab_pin.sym} -20 4700 0 0 {name=l262 sig_type=std_logic lab=run}
+C {lab_pin.sym} 20 4730 0 0 {name=l263 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 4700 0 0 {name=l264 sig_type=std_logic lab=vss}
+T {stacked} 60 4740 0 0 0.2 0.2 {}

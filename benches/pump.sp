@@ -1,0 +1,100 @@
+ARGOT charge pump: delivered charge against pulse-width difference
+* one pulse pair into the pump with its storage capacitors, UP wider than DN by skew; the body
+* difference after the pair, less that of equal pulses, is the charge that the loop acts on
+
+* the body difference after 5 ps is about 150 uV on 1.1 V: at reltol 1e-4 the 5 ps slope read 40% high,
+* and it settles within 1% at 3e-7
+.options reltol=3e-7 vntol=3e-9
+
+.param tclk=83.333n edge=20p
+* dn lasts the common part of the detector's pulses; up is longer by skew
+.param common=220p skew=0
+
+.subckt driver y a vdd vss
+xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vcm cm 0 {vcm}
+rvcm cm vcm_r 50
+
+* precharge until 10 ns, then cal, so the mirror settles as in the first cancellation cycle
+vcal caln 0 pwl(0 {vdd} 10n {vdd} '10n+edge' 0)
+vpre pren 0 pwl(0 0 10n 0 '10n+edge' {vdd})
+xdrive_cal cal caln vdd vss driver
+xdrive_pre pre pren vdd vss driver
+
+* pulses start at 0.5 tclk plus 10 ns, as the first evaluation would
+.param start='10n+0.5*tclk'
+vupn upn 0 pwl(0 {vdd} {start} {vdd} 'start+edge' 0 'start+common+skew' 0 'start+common+skew+edge' {vdd})
+vdnn dnn 0 pwl(0 {vdd} {start} {vdd} 'start+edge' 0 'start+common' 0 'start+common+edge' {vdd})
+xdrive_up up upn vdd vss driver
+xdrive_dn dn dnn vdd vss driver
+
+xpump up dn cal pre vcm_r bp bn vdd vss charge_pump
+* storage as in the core, and its wire loads
+xstore_p bp vdd cap_cmim w=36.5u l=36.5u m=1
+xstore_n bn vdd cap_cmim w=36.5u l=36.5u m=1
+cwire_p bp vss 5f
+cwire_n bn vss 5f
+
+.csparam before='start-1n' after='start+20n' stop='start+25n'
+
+.control
+save v(bp) v(bn)
+tran 1p $&stop 0 20p
+meas tran bp_before_equal find v(bp) at=before
+meas tran bn_before_equal find v(bn) at=before
+meas tran bp_after_equal find v(bp) at=after
+meas tran bn_after_equal find v(bn) at=after
+let split_equal = ((bp_before_equal - bp_after_equal) - (bn_before_equal - bn_after_equal))*1e6
+
+alterparam skew=5p
+reset
+tran 1p $&stop 0 20p
+meas tran bp_before_s5 find v(bp) at=before
+meas tran bn_before_s5 find v(bn) at=before
+meas tran bp_after_s5 find v(bp) at=after
+meas tran bn_after_s5 find v(bn) at=after
+let split_s5 = ((bp_before_s5 - bp_after_s5) - (bn_before_s5 - bn_after_s5))*1e6
+
+alterparam skew=10p
+reset
+tran 1p $&stop 0 20p
+meas tran bp_before_s10 find v(bp) at=before
+meas tran bn_before_s10 find v(bn) at=before
+meas tran bp_after_s10 find v(bp) at=after
+meas tran bn_after_s10 find v(bn) at=after
+let split_s10 = ((bp_before_s10 - bp_after_s10) - (bn_before_s10 - bn_after_s10))*1e6
+
+alterparam skew=20p
+reset
+tran 1p $&stop 0 20p
+meas tran bp_before_s20 find v(bp) at=before
+meas tran bn_before_s20 find v(bn) at=before
+meas tran bp_after_s20 find v(bp) at=after
+meas tran bn_after_s20 find v(bn) at=after
+let split_s20 = ((bp_before_s20 - bp_after_s20) - (bn_before_s20 - bn_after_s20))*1e6
+
+alterparam skew=50p
+reset
+tran 1p $&stop 0 20p
+meas tran bp_before_s50 find v(bp) at=before
+meas tran bn_before_s50 find v(bn) at=before
+meas tran bp_after_s50 find v(bp) at=after
+meas tran bn_after_s50 find v(bn) at=after
+let split_s50 = ((bp_before_s50 - bp_after_s50) - (bn_before_s50 - bn_after_s50))*1e6
+
+* body difference per ps of skew, in uV, less that of equal pulses
+* each run's vectors stay in its own plot
+let offset_uv = tran1.split_equal
+let slope_5ps_uv = (tran2.split_s5 - tran1.split_equal)/5
+let slope_10ps_uv = (tran3.split_s10 - tran1.split_equal)/10
+let slope_20ps_uv = (tran4.split_s20 - tran1.split_equal)/20
+let slope_50ps_uv = (split_s50 - tran1.split_equal)/50
+let small_to_large = slope_5ps_uv/slope_50ps_uv
+print offset_uv slope_5ps_uv slope_10ps_uv slope_20ps_uv slope_50ps_uv small_to_large
+.endc
+.end
