@@ -103,9 +103,8 @@ cdone done 0 5f
 .tran 1n 17.45u 0 5n
 
 .control
-* an xspice device drops trtol to 1 for the whole circuit, which slows the run 1.5 times;
-* keep ngspice's default of 7, the one the core benches run with
-set xtrtol=7
+* the d_cosim device drops trtol to 1 for the whole circuit; with trtol 7 the run stops at
+* about 5 us with timestep too small, so the slower default is kept
 run
 
 * power over the 16 conversion frames, refresh frame excluded

@@ -78,21 +78,25 @@ ccomparator top 0 20f
 xinput vdd top vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 
 .options method=gear reltol=1e-4
+* the operating point fails at ss_cold with vin 0.2 V without a shunt; 1 Tohm draws at most
+* 1.3 pA from any node
+.options rshunt=1e12
 .save v(top) v(gate) v(vin) v(sample) v(track) v(vdd) v(vrefp) v(vrefn) v(vcm)
 .save v(b9) v(b8) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(dummy)
 .save v(xswitch.sample_bar) v(xswitch.pull) v(xswitch.bottom_hold) v(xswitch.hold_stack) v(xswitch.hold_bar) v(xswitch.hold_late) v(xswitch.pull_stack) v(xswitch.delay1) v(xswitch.delay2) v(xswitch.boot_top) v(xswitch.boot_bottom) v(xswitch.pass_gate)
-.save v(xdac.sample_bar) v(xdac.delay1) v(xdac.delay2) v(xdac.late_bar) v(xdac.sample_late)
-.save v(xdac.bar512) v(xdac.nora512) v(xdac.norb512) v(xdac.norc512) v(xdac.nor512) v(xdac.pgate512) v(xdac.nand512) v(xdac.nanda512) v(xdac.nandb512) v(xdac.nandc512) v(xdac.ngate512) v(xdac.plate512)
-.save v(xdac.bar256) v(xdac.nora256) v(xdac.norb256) v(xdac.norc256) v(xdac.nor256) v(xdac.pgate256) v(xdac.nand256) v(xdac.nanda256) v(xdac.nandb256) v(xdac.nandc256) v(xdac.ngate256) v(xdac.plate256)
-.save v(xdac.bar128) v(xdac.nora128) v(xdac.norb128) v(xdac.norc128) v(xdac.nor128) v(xdac.pgate128) v(xdac.nand128) v(xdac.nanda128) v(xdac.nandb128) v(xdac.nandc128) v(xdac.ngate128) v(xdac.plate128)
-.save v(xdac.bar64) v(xdac.nora64) v(xdac.norb64) v(xdac.norc64) v(xdac.nor64) v(xdac.pgate64) v(xdac.nand64) v(xdac.nanda64) v(xdac.nandb64) v(xdac.nandc64) v(xdac.ngate64) v(xdac.plate64)
-.save v(xdac.bar32) v(xdac.nora32) v(xdac.norb32) v(xdac.norc32) v(xdac.nor32) v(xdac.pgate32) v(xdac.nand32) v(xdac.nanda32) v(xdac.nandb32) v(xdac.nandc32) v(xdac.ngate32) v(xdac.plate32)
-.save v(xdac.bar16) v(xdac.nora16) v(xdac.norb16) v(xdac.norc16) v(xdac.nor16) v(xdac.pgate16) v(xdac.nand16) v(xdac.nanda16) v(xdac.nandb16) v(xdac.nandc16) v(xdac.ngate16) v(xdac.plate16)
-.save v(xdac.bar8) v(xdac.nora8) v(xdac.norb8) v(xdac.norc8) v(xdac.nor8) v(xdac.pgate8) v(xdac.nand8) v(xdac.nanda8) v(xdac.nandb8) v(xdac.nandc8) v(xdac.ngate8) v(xdac.plate8)
-.save v(xdac.bar4) v(xdac.nora4) v(xdac.norb4) v(xdac.norc4) v(xdac.nor4) v(xdac.pgate4) v(xdac.nand4) v(xdac.nanda4) v(xdac.nandb4) v(xdac.nandc4) v(xdac.ngate4) v(xdac.plate4)
-.save v(xdac.bar2) v(xdac.nora2) v(xdac.norb2) v(xdac.norc2) v(xdac.nor2) v(xdac.pgate2) v(xdac.nand2) v(xdac.nanda2) v(xdac.nandb2) v(xdac.nandc2) v(xdac.ngate2) v(xdac.plate2)
-.save v(xdac.bar1) v(xdac.nora1) v(xdac.norb1) v(xdac.norc1) v(xdac.nor1) v(xdac.pgate1) v(xdac.nand1) v(xdac.nanda1) v(xdac.nandb1) v(xdac.nandc1) v(xdac.ngate1) v(xdac.plate1)
-.save v(xdac.bardummy) v(xdac.noradummy) v(xdac.norbdummy) v(xdac.norcdummy) v(xdac.nordummy) v(xdac.pgatedummy) v(xdac.nanddummy) v(xdac.nandadummy) v(xdac.nandbdummy) v(xdac.nandcdummy) v(xdac.ngatedummy) v(xdac.platedummy)
+.save v(xdac.delay1) v(xdac.delay2) v(xdac.late_bar) v(xdac.sample_late) v(xdac.enable_middle) v(xdac.enable) v(xdac.enable_bar) v(xdac.pfoot) v(xdac.nhead)
+.save v(xdac.slow) v(xdac.startbar_middle) v(xdac.start_bar) v(xdac.track_bar) v(xdac.start_middle) v(xdac.start)
+.save v(xdac.bar512) v(xdac.pready512_middle) v(xdac.pready512) v(xdac.pgate512) v(xdac.nready512_middle) v(xdac.nready512) v(xdac.ngate512) v(xdac.plate512)
+.save v(xdac.bar256) v(xdac.pready256_middle) v(xdac.pready256) v(xdac.pgate256) v(xdac.nready256_middle) v(xdac.nready256) v(xdac.ngate256) v(xdac.plate256)
+.save v(xdac.bar128) v(xdac.pready128_middle) v(xdac.pready128) v(xdac.pgate128) v(xdac.nready128_middle) v(xdac.nready128) v(xdac.ngate128) v(xdac.plate128)
+.save v(xdac.bar64) v(xdac.pready64_middle) v(xdac.pready64) v(xdac.pgate64) v(xdac.nready64_middle) v(xdac.nready64) v(xdac.ngate64) v(xdac.plate64)
+.save v(xdac.bar32) v(xdac.pready32_middle) v(xdac.pready32) v(xdac.pgate32) v(xdac.nready32_middle) v(xdac.nready32) v(xdac.ngate32) v(xdac.plate32)
+.save v(xdac.bar16) v(xdac.pready16_middle) v(xdac.pready16) v(xdac.pgate16) v(xdac.nready16_middle) v(xdac.nready16) v(xdac.ngate16) v(xdac.plate16)
+.save v(xdac.bar8) v(xdac.pready8_middle) v(xdac.pready8) v(xdac.pgate8) v(xdac.nready8_middle) v(xdac.nready8) v(xdac.ngate8) v(xdac.plate8)
+.save v(xdac.bar4) v(xdac.pready4_middle) v(xdac.pready4) v(xdac.pgate4) v(xdac.nready4_middle) v(xdac.nready4) v(xdac.ngate4) v(xdac.plate4)
+.save v(xdac.bar2) v(xdac.pready2_middle) v(xdac.pready2) v(xdac.pgate2) v(xdac.nready2_middle) v(xdac.nready2) v(xdac.ngate2) v(xdac.plate2)
+.save v(xdac.bar1) v(xdac.pready1_middle) v(xdac.pready1) v(xdac.pgate1) v(xdac.nready1_middle) v(xdac.nready1) v(xdac.ngate1) v(xdac.plate1)
+.save v(xdac.bardummy) v(xdac.preadydummy_middle) v(xdac.preadydummy) v(xdac.pgatedummy) v(xdac.nreadydummy_middle) v(xdac.nreadydummy) v(xdac.ngatedummy) v(xdac.platedummy)
 
 .csparam t_hold={t_hold} t_settle={t_settle} t_final={t_final} stop={t_final + 1n}
 .csparam half={vdd/2} lsb_side={lsb_side} carray={carray} cpar={cpar} high_units={high_units}
@@ -110,6 +114,10 @@ meas tran gate_drive find gate_vin at=$&t_hold
 * gate line when the first reference switches of the code close
 meas tran gate_at_vrefp find v(gate) when v(xdac.pgate512)=$&half fall=1
 meas tran gate_at_vrefn find v(gate) when v(xdac.ngate128)=$&half rise=1
+
+* gate line when the reference switches of the code before track open
+meas tran gate_at_vrefp_open find v(gate) when v(xdac.pgate128)=$&half rise=1
+meas tran gate_at_vrefn_open find v(gate) when v(xdac.ngate512)=$&half fall=1
 
 let top_ideal = top_hold + carray/(carray + cpar)*(high_units*(vrefp_level - vin_level) + (1024 - high_units)*(vrefn_level - vin_level))/1024
 let settle_error_lsb = abs(top_settle - top_final)/lsb_side
@@ -142,26 +150,20 @@ foreach word b9 512 b8 256 b7 128 b6 64 b5 32 b4 16 b3 8 b2 4 b1 2 b0 1 dummy du
     if $shared ne 0
       set table = ( mpbit v(xdac.bar{$group}) v($bit) v(vdd) v(vdd) -1 )
       set table = ( $table mnbit v(xdac.bar{$group}) v($bit) 0 0 1 )
-      set table = ( $table mpnora v(xdac.nora{$group}) v(xdac.bar{$group}) v(vdd) v(vdd) -1 )
-      set table = ( $table mpnorb v(xdac.norb{$group}) v(sample) v(xdac.nora{$group}) v(vdd) -1 )
-      set table = ( $table mpnorc v(xdac.norc{$group}) v(xdac.sample_late) v(xdac.norb{$group}) v(vdd) -1 )
-      set table = ( $table mpnord v(xdac.nor{$group}) v(xdac.ngate{$group}) v(xdac.norc{$group}) v(vdd) -1 )
-      set table = ( $table mnnora v(xdac.nor{$group}) v(xdac.bar{$group}) 0 0 1 )
-      set table = ( $table mnnorb v(xdac.nor{$group}) v(sample) 0 0 1 )
-      set table = ( $table mnnorc v(xdac.nor{$group}) v(xdac.sample_late) 0 0 1 )
-      set table = ( $table mnnord v(xdac.nor{$group}) v(xdac.ngate{$group}) 0 0 1 )
-      set table = ( $table mppdrv v(xdac.pgate{$group}) v(xdac.nor{$group}) v(vdd) v(vdd) -1 )
-      set table = ( $table mnpdrv v(xdac.pgate{$group}) v(xdac.nor{$group}) 0 0 1 )
-      set table = ( $table mpnanda v(xdac.nand{$group}) v(xdac.bar{$group}) v(vdd) v(vdd) -1 )
-      set table = ( $table mpnandb v(xdac.nand{$group}) v(xdac.sample_bar) v(vdd) v(vdd) -1 )
-      set table = ( $table mpnandc v(xdac.nand{$group}) v(xdac.late_bar) v(vdd) v(vdd) -1 )
-      set table = ( $table mpnandd v(xdac.nand{$group}) v(xdac.pgate{$group}) v(vdd) v(vdd) -1 )
-      set table = ( $table mnnanda v(xdac.nand{$group}) v(xdac.bar{$group}) v(xdac.nanda{$group}) 0 1 )
-      set table = ( $table mnnandb v(xdac.nanda{$group}) v(xdac.sample_bar) v(xdac.nandb{$group}) 0 1 )
-      set table = ( $table mnnandc v(xdac.nandb{$group}) v(xdac.late_bar) v(xdac.nandc{$group}) 0 1 )
-      set table = ( $table mnnandd v(xdac.nandc{$group}) v(xdac.pgate{$group}) 0 0 1 )
-      set table = ( $table mpndrv v(xdac.ngate{$group}) v(xdac.nand{$group}) v(vdd) v(vdd) -1 )
-      set table = ( $table mnndrv v(xdac.ngate{$group}) v(xdac.nand{$group}) 0 0 1 )
+      set table = ( $table mppreadya v(xdac.pready{$group}_middle) v(xdac.bar{$group}) v(vdd) v(vdd) -1 )
+      set table = ( $table mppreadyb v(xdac.pready{$group}) v(xdac.ngate{$group}) v(xdac.pready{$group}_middle) v(vdd) -1 )
+      set table = ( $table mnpreadyb v(xdac.pready{$group}) v(xdac.ngate{$group}) 0 0 1 )
+      set table = ( $table mnpreadya v(xdac.pready{$group}) v(xdac.bar{$group}) 0 0 1 )
+      set table = ( $table mppgatea v(xdac.pgate{$group}) v(xdac.pready{$group}) v(vdd) v(vdd) -1 )
+      set table = ( $table mppgateb v(xdac.pgate{$group}) v(xdac.enable) v(vdd) v(vdd) -1 )
+      set table = ( $table mnpgate v(xdac.pgate{$group}) v(xdac.pready{$group}) v(xdac.pfoot) 0 1 )
+      set table = ( $table mpnreadya v(xdac.nready{$group}) v(xdac.bar{$group}) v(vdd) v(vdd) -1 )
+      set table = ( $table mpnreadyb v(xdac.nready{$group}) v(xdac.pgate{$group}) v(vdd) v(vdd) -1 )
+      set table = ( $table mnnreadyb v(xdac.nready{$group}) v(xdac.pgate{$group}) v(xdac.nready{$group}_middle) 0 1 )
+      set table = ( $table mnnreadya v(xdac.nready{$group}_middle) v(xdac.bar{$group}) 0 0 1 )
+      set table = ( $table mpngate v(xdac.ngate{$group}) v(xdac.nready{$group}) v(xdac.nhead) v(vdd) -1 )
+      set table = ( $table mnngatea v(xdac.ngate{$group}) v(xdac.nready{$group}) 0 0 1 )
+      set table = ( $table mnngateb v(xdac.ngate{$group}) v(xdac.enable_bar) 0 0 1 )
       set table = ( $table mvin v(vin) v(gate) v(xdac.plate{$group}) 0 1 )
       set table = ( $table mvrefp v(vrefp) v(xdac.pgate{$group}) v(xdac.plate{$group}) v(vdd) -1 )
       set table = ( $table mvrefn v(xdac.plate{$group}) v(xdac.ngate{$group}) v(vrefn) 0 1 )
@@ -171,9 +173,7 @@ foreach word b9 512 b8 256 b7 128 b6 64 b5 32 b4 16 b3 8 b2 4 b1 2 b0 1 dummy du
     * shared cdac devices and the sample switch
     if $shared eq 0
       set group = ""
-      set table = ( xdac.mpsample v(xdac.sample_bar) v(sample) v(vdd) v(vdd) -1 )
-      set table = ( $table xdac.mnsample v(xdac.sample_bar) v(sample) 0 0 1 )
-      set table = ( $table xdac.mpdelay1 v(xdac.delay1) v(sample) v(vdd) v(vdd) -1 )
+      set table = ( xdac.mpdelay1 v(xdac.delay1) v(sample) v(vdd) v(vdd) -1 )
       set table = ( $table xdac.mndelay1 v(xdac.delay1) v(sample) 0 0 1 )
       set table = ( $table xdac.mpdelay2 v(xdac.delay2) v(xdac.delay1) v(vdd) v(vdd) -1 )
       set table = ( $table xdac.mndelay2 v(xdac.delay2) v(xdac.delay1) 0 0 1 )
@@ -181,7 +181,28 @@ foreach word b9 512 b8 256 b7 128 b6 64 b5 32 b4 16 b3 8 b2 4 b1 2 b0 1 dummy du
       set table = ( $table xdac.mndelay3 v(xdac.late_bar) v(xdac.delay2) 0 0 1 )
       set table = ( $table xdac.mplate v(xdac.sample_late) v(xdac.late_bar) v(vdd) v(vdd) -1 )
       set table = ( $table xdac.mnlate v(xdac.sample_late) v(xdac.late_bar) 0 0 1 )
+      set table = ( $table xdac.mpenablea v(xdac.enable_middle) v(sample) v(vdd) v(vdd) -1 )
+      set table = ( $table xdac.mpenableb v(xdac.enable) v(xdac.sample_late) v(xdac.enable_middle) v(vdd) -1 )
+      set table = ( $table xdac.mnenableb v(xdac.enable) v(xdac.sample_late) 0 0 1 )
+      set table = ( $table xdac.mnenablea v(xdac.enable) v(sample) 0 0 1 )
+      set table = ( $table xdac.mpenablebar v(xdac.enable_bar) v(xdac.enable) v(vdd) v(vdd) -1 )
+      set table = ( $table xdac.mnenablebar v(xdac.enable_bar) v(xdac.enable) 0 0 1 )
+      set table = ( $table xdac.mfoot v(xdac.pfoot) v(xdac.enable) 0 0 1 )
+      set table = ( $table xdac.mhead v(xdac.nhead) v(xdac.enable_bar) v(vdd) v(vdd) -1 )
+      set table = ( $table xdac.mpslow v(xdac.slow) v(sample) v(vdd) v(vdd) -1 )
+      set table = ( $table xdac.mnslow v(xdac.slow) v(sample) 0 0 1 )
+      set table = ( $table xdac.mpstartbara v(xdac.start_bar) v(xdac.slow) v(vdd) v(vdd) -1 )
+      set table = ( $table xdac.mpstartbarb v(xdac.start_bar) v(sample) v(vdd) v(vdd) -1 )
+      set table = ( $table xdac.mnstartbarb v(xdac.start_bar) v(sample) v(xdac.startbar_middle) 0 1 )
+      set table = ( $table xdac.mnstartbara v(xdac.startbar_middle) v(xdac.slow) 0 0 1 )
+      set table = ( $table xdac.mptrackbar v(xdac.track_bar) v(track) v(vdd) v(vdd) -1 )
+      set table = ( $table xdac.mntrackbar v(xdac.track_bar) v(track) 0 0 1 )
+      set table = ( $table xdac.mpstarta v(xdac.start_middle) v(xdac.start_bar) v(vdd) v(vdd) -1 )
+      set table = ( $table xdac.mpstartb v(xdac.start) v(xdac.track_bar) v(xdac.start_middle) v(vdd) -1 )
+      set table = ( $table xdac.mnstartb v(xdac.start) v(xdac.track_bar) 0 0 1 )
+      set table = ( $table xdac.mnstarta v(xdac.start) v(xdac.start_bar) 0 0 1 )
       set table = ( $table xdac.mtop v(top) v(track) v(vcm) 0 1 )
+      set table = ( $table xdac.mtopstart v(top) v(xdac.start) v(vcm) 0 1 )
       set table = ( $table xswitch.mpinv v(xswitch.sample_bar) v(sample) v(vdd) v(vdd) -1 )
       set table = ( $table xswitch.mninv v(xswitch.sample_bar) v(sample) 0 0 1 )
       set table = ( $table xswitch.mpbuf v(xswitch.pull) v(xswitch.sample_bar) v(vdd) v(vdd) -1 )

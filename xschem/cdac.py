@@ -28,6 +28,7 @@ VIN_MSB = 2.0
 VREFN_MSB = 2.4
 VREFP_MSB = 6.0
 MIN_WIDTH = 0.3
+START_WIDTH = 6.0
 
 lines = [HEADER]
 count = {"label": 0}
@@ -43,10 +44,10 @@ def label(x, y, net):
                  % (x, y, count["label"], net))
 
 
-def mos(kind, name, x, y, drain, gate, source, body, width, note=""):
+def mos(kind, name, x, y, drain, gate, source, body, width, note="", length=LENGTH):
     symbol = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
     lines.append("C {sg13g2_pr/%s.sym} %d %d 0 0 {name=%s l=%s w=%su ng=1 m=1 model=%s spiceprefix=X}\n"
-                 % (symbol, x, y, name, LENGTH, format_width(width), symbol))
+                 % (symbol, x, y, name, length, format_width(width), symbol))
     top, bottom = (drain, source) if kind == "n" else (source, drain)
     label(x + 20, y - 30, top)
     label(x - 20, y, gate)
@@ -82,40 +83,50 @@ def inverter(name, x, y, input_net, output_net, n_width, p_width):
     mos("n", "MN" + name, x, y + 100, output_net, input_net, "vss", "vss", n_width)
 
 
+def nand(name, x, y, first, last, output, n_width, p_width):
+    # the input that switches last sits next to the output
+    middle = name.lower() + "_middle"
+    mos("p", "MP" + name + "A", x, y, output, first, "vdd", "vdd", p_width)
+    mos("p", "MP" + name + "B", x, y + 100, output, last, "vdd", "vdd", p_width)
+    mos("n", "MN" + name + "B", x, y + 200, output, last, middle, "vss", n_width)
+    mos("n", "MN" + name + "A", x, y + 300, middle, first, "vss", "vss", n_width)
+
+
+def nor(name, x, y, first, last, output, n_width, p_width):
+    # the input that switches last sits next to the output
+    middle = name.lower() + "_middle"
+    mos("p", "MP" + name + "A", x, y, middle, first, "vdd", "vdd", p_width)
+    mos("p", "MP" + name + "B", x, y + 100, output, last, middle, "vdd", p_width)
+    mos("n", "MN" + name + "B", x, y + 200, output, last, "vss", "vss", n_width)
+    mos("n", "MN" + name + "A", x, y + 300, output, first, "vss", "vss", n_width)
+
+
 def group(suffix, bit, units, x):
     plate = "plate" + suffix
     bar = "bar" + suffix
-    nor_out = "nor" + suffix
-    nand_out = "nand" + suffix
+    pready = "pready" + suffix
+    nready = "nready" + suffix
     pgate = "pgate" + suffix
     ngate = "ngate" + suffix
     scale = units / 512.0
     text(x, -200, "group %s, %d unit%s" % (suffix, units, "" if units == 1 else "s"))
 
-    # bit inverter
+    # bit inverter, also the load of the controller's bit line
     inverter("BIT" + suffix, x, 0, bit, bar, 0.3, 0.6)
 
-    # p switch enable, waits for ngate low and for sample_late
-    mos("p", "MPNORA" + suffix, x + 300, 0, "nora" + suffix, bar, "vdd", "vdd", 1.6)
-    mos("p", "MPNORB" + suffix, x + 300, 100, "norb" + suffix, "sample", "nora" + suffix, "vdd", 1.6)
-    mos("p", "MPNORC" + suffix, x + 300, 200, "norc" + suffix, "sample_late", "norb" + suffix, "vdd", 1.6)
-    mos("p", "MPNORD" + suffix, x + 300, 300, nor_out, ngate, "norc" + suffix, "vdd", 1.6)
-    mos("n", "MNNORA" + suffix, x + 300, 400, nor_out, bar, "vss", "vss", 0.3)
-    mos("n", "MNNORB" + suffix, x + 300, 500, nor_out, "sample", "vss", "vss", 0.3)
-    mos("n", "MNNORC" + suffix, x + 300, 600, nor_out, "sample_late", "vss", "vss", 0.3)
-    mos("n", "MNNORD" + suffix, x + 300, 700, nor_out, ngate, "vss", "vss", 0.3)
-    inverter("PDRV" + suffix, x + 300, 900, nor_out, pgate, 0.6, 1.2)
+    # VREFP on only while the bit is 1, ngate is low and the side is enabled
+    nor("PREADY" + suffix, x + 300, 0, bar, ngate, pready, 0.3, 2.0)
+    mos("p", "MPPGATEA" + suffix, x + 300, 500, pgate, pready, "vdd", "vdd", 1.2)
+    mos("p", "MPPGATEB" + suffix, x + 300, 600, pgate, "enable", "vdd", "vdd", 1.2)
+    mos("n", "MNPGATE" + suffix, x + 300, 700, pgate, pready, "pfoot", "vss", 1.0,
+        "with the shared footer, as strong as a 0.6 um inverter")
 
-    # n switch enable, waits for pgate high and for sample_late
-    mos("p", "MPNANDA" + suffix, x + 600, 0, nand_out, bar, "vdd", "vdd", 0.6)
-    mos("p", "MPNANDB" + suffix, x + 600, 100, nand_out, "sample_bar", "vdd", "vdd", 0.6)
-    mos("p", "MPNANDC" + suffix, x + 600, 200, nand_out, "late_bar", "vdd", "vdd", 0.6)
-    mos("p", "MPNANDD" + suffix, x + 600, 300, nand_out, pgate, "vdd", "vdd", 0.6)
-    mos("n", "MNNANDA" + suffix, x + 600, 400, nand_out, bar, "nanda" + suffix, "vss", 0.8)
-    mos("n", "MNNANDB" + suffix, x + 600, 500, "nanda" + suffix, "sample_bar", "nandb" + suffix, "vss", 0.8)
-    mos("n", "MNNANDC" + suffix, x + 600, 600, "nandb" + suffix, "late_bar", "nandc" + suffix, "vss", 0.8)
-    mos("n", "MNNANDD" + suffix, x + 600, 700, "nandc" + suffix, pgate, "vss", "vss", 0.8)
-    inverter("NDRV" + suffix, x + 600, 900, nand_out, ngate, 0.6, 1.2)
+    # VREFN on only while the bit is 0, pgate is high and the side is enabled
+    nand("NREADY" + suffix, x + 600, 0, bar, pgate, nready, 0.8, 0.6)
+    mos("p", "MPNGATE" + suffix, x + 600, 500, ngate, nready, "nhead", "vdd", 2.0,
+        "with the shared header, as strong as a 1.2 um inverter")
+    mos("n", "MNNGATEA" + suffix, x + 600, 600, ngate, nready, "vss", "vss", 0.6)
+    mos("n", "MNNGATEB" + suffix, x + 600, 700, ngate, "enable_bar", "vss", "vss", 0.8)
 
     # switches, widths scale with the group
     vin_width = max(VIN_MSB * scale, MIN_WIDTH)
@@ -144,24 +155,36 @@ for position, k in enumerate(range(9, -1, -1)):
     group(str(2 ** k), "b%d" % k, 2 ** k, 1200 * position)
 group("dummy", "dummy", 1, 1200 * 10)
 
-# shared sample inverter and release delay
-inverter("SAMPLE", -400, 200, "sample", "sample_bar", 2.0, 4.0)
-text(-300, 160, "drives 11 NAND4 inputs")
-text(-100, 160, "The references connect only after sample_late falls, so the gate line is low first.")
-inverter("DELAY1", -100, 200, "sample", "delay1", 0.3, 0.6)
-inverter("DELAY2", -100, 400, "delay1", "delay2", 0.3, 0.6)
-inverter("DELAY3", -100, 600, "delay2", "late_bar", 0.3, 0.6)
-inverter("LATE", 100, 200, "late_bar", "sample_late", 1.0, 2.0)
+# shared enable: the references connect only after sample_late falls, so the gate line is low first
+inverter("DELAY1", -400, 200, "sample", "delay1", 0.3, 0.6)
+inverter("DELAY2", -400, 400, "delay1", "delay2", 0.3, 0.6)
+inverter("DELAY3", -400, 600, "delay2", "late_bar", 0.3, 0.6)
+inverter("LATE", -400, 800, "late_bar", "sample_late", 1.0, 2.0)
+nor("ENABLE", -100, 200, "sample", "sample_late", "enable", 2.0, 2.0)
+text(0, 160, "drives 11 gate drivers and the footer; falls fast, rises slowly, so the references open soon after sample rises and close well after the gate line has fallen")
+inverter("ENABLEBAR", -100, 700, "enable", "enable_bar", 2.0, 4.0)
+text(0, 880, "The 11 drivers of each kind share their enable device, so the node in series is large and a bit edge couples little into it.")
+mos("n", "MFOOT", -100, 950, "pfoot", "enable", "vss", "vss", 8.0, "footer of the 11 pgate drivers")
+mos("p", "MHEAD", 200, 950, "nhead", "enable_bar", "vdd", "vdd", 16.0, "header of the 11 ngate drivers")
 
 # top plate
-mos("n", "MTOP", -400, 600, "top", "track", "vcm", "vss", 4.0,
+mos("n", "MTOP", -400, 1100, "top", "track", "vcm", "vss", 4.0,
     "4 um, 350 ohm: 2.3 ns with 6.5 pF, 50 tau in track")
-wire_load("CWTOP", -400, 800, "top", "80f", "estimated wire load, top plate routing")
-wire_load("CWGATE", -400, 1000, "gate", "50f", "estimated wire load, gate line across the array")
-wire_load("CWSAMPLE", -400, 1200, "sample", "30f", "estimated wire load, sample line")
-wire_load("CWSAMPLEBAR", -400, 1400, "sample_bar", "30f", "estimated wire load, sample_bar line")
-wire_load("CWLATE", -400, 1600, "sample_late", "30f", "estimated wire load, sample_late line")
-wire_load("CWLATEBAR", -400, 1800, "late_bar", "30f", "estimated wire load, late_bar line")
+# wide top switch for the first 18 ns of track, while the bottom plates move to vin
+mos("p", "MPSLOW", -100, 1100, "slow", "sample", "vdd", "vdd", 0.6)
+mos("n", "MNSLOW", -100, 1200, "slow", "sample", "vss", "vss", 0.15, length="4u")
+text(0, 1180, "L = 4 um, with CSLOW: start falls about 18 ns after sample rises; the large CSLOW keeps the channel of MNSLOW from coupling slow above VDD")
+capacitor("CSLOW", -100, 1350, "slow", "vss", "10.0e-6", "delay capacitor, 10 um square, about 0.16 pF")
+nand("STARTBAR", 200, 1100, "slow", "sample", "start_bar", 0.6, 0.6)
+inverter("TRACKBAR", 200, 1500, "track", "track_bar", 0.3, 0.6)
+nor("START", 500, 1100, "start_bar", "track_bar", "start", 0.6, 2.0)
+mos("n", "MTOPSTART", 500, 1600, "top", "start", "vcm", "vss", START_WIDTH,
+    "6 um: holds the top plate while the bottom plates step. Wider leaks more in hold; a stack's middle node stores charge that reaches the top plate in conversion.")
+wire_load("CWTOP", -400, 1300, "top", "80f", "estimated wire load, top plate routing")
+wire_load("CWGATE", -400, 1500, "gate", "50f", "estimated wire load, gate line across the array")
+wire_load("CWSAMPLE", -400, 1700, "sample", "30f", "estimated wire load, sample line")
+wire_load("CWENABLE", -400, 1900, "enable", "30f", "estimated wire load, enable line")
+wire_load("CWENABLEBAR", -400, 2100, "enable_bar", "30f", "estimated wire load, enable_bar line")
 
 # reference decoupling
 for index in range(4):

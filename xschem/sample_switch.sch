@@ -100,7 +100,7 @@ C {lab_pin.sym} 20 330 0 0 {name=l69 sig_type=std_logic lab=delay1}
 C {lab_pin.sym} -20 360 0 0 {name=l70 sig_type=std_logic lab=pull}
 C {lab_pin.sym} 20 390 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 360 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 460 0 0 {name=MPDELAY2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 460 0 0 {name=MPDELAY2 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 460 0 0 {name=l74 sig_type=std_logic lab=delay1}
 C {lab_pin.sym} 20 490 0 0 {name=l75 sig_type=std_logic lab=delay2}
@@ -159,7 +159,7 @@ C {lab_pin.sym} 420 890 0 0 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 860 0 0 {name=l116 sig_type=std_logic lab=vss}
 T {MPHOLDA 4 um: bottom_hold rises within a gate delay at the end of track. MNHOLDB 0.5 um: little coupling from bottom_hold into delay2.} 200 620 0 0 0.2 0.2 {}
 T {pull stack, 2 um each; hold_late on top, so the middle node is never left floating low} -200 700 0 0 0.2 0.2 {}
-T {delay capacitor, 6 um square, about 60 fF: slows the rise of delay2, so boot_bottom is released after the gate line has risen} -200 860 0 0 0.2 0.2 {}
+T {delay capacitor, 6 um square, about 60 fF, charged through MPDELAY2 (L = 2 um): boot_bottom is released about 7 ns after the gate line has risen, so the bottom plates are near VDD minus a threshold before the boost} -200 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 920 0 0 {name=CDELAY model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 890 0 0 {name=l117 sig_type=std_logic lab=delay2}
 C {lab_pin.sym} 0 950 0 0 {name=l118 sig_type=std_logic lab=vss}
