@@ -44,7 +44,9 @@ reason for none, and the test or run that covers it. A row whose test belongs to
      - major
      - The pump is a current-steering pair whose tail stays on through the cycle, at about 100
        times the replica of the first-stage branch.
-     - charge-pump bench of delivered charge against pulse width at ss_cold and ff_hot: not yet run
+     - pump bench: the charge per picosecond of pulse-width difference at 5 ps is 1.026 to 1.030
+       times that at 50 ps at tt, ss_cold and ff_hot (signoff sim, schematic, 2026-12-24);
+       signoff run does not run it, as no row uses its figures
    * - 5
      - The corners hide the loop gain's spread, since gm/Id rises in the cold and no replica
        cancels it (G about 1.57 at ss, 1.32 V, -40 C, about 0.65 at ff, 1.08 V, 105 C).
@@ -80,7 +82,7 @@ reason for none, and the test or run that covers it. A row whose test belongs to
      - major
      - The converter runs come first and have a 45-minute time-out, and faults rerun only short
        rows.
-     - CI wall time, recorded in the README
+     - converter run time and CI wall time, recorded in the README
    * - 10
      - Each refresh freezes the comparator's noise into the bodies: with noise s and loop gain G
        the stored error is s times sqrt(G/(2-G)), 0.35 to 0.45 mV rms at the planned 0.35 mV,

@@ -30,7 +30,28 @@ one bit per 12 MHz clock cycle.
 
 ## Results
 
-RESULTS
+Every figure below comes from one run of `signoff run signoff/argot.toml` on a clean clone of
+commit 2cd470e, on 2026-12-24, on the schematic netlists; nothing is drawn or extracted yet. A row
+judged with mismatch gives its worst sample.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| DC code error, endpoint fit, 16 points | at most 2 LSB | 0.80 LSB; 0.80 LSB; 1.27 LSB | tt; ss_cold; ff_hot |
+| Converter offset, least-squares line | at most 1 mV | 0.39 mV | tt, worse of 2 mismatch samples |
+| Power at 1 MS/s, controller included | at most 90 uW | 32.0 uW (analog 15.1, controller 16.8) | tt |
+| Residual offset after 6 cycles | at most 1 mV | 0.58 mV; 0.60 mV; 0.62 mV | tt; ss_cold; ff_hot, worst of 10 samples each |
+| Residual offset, stretch | at most 0.3 mV | missed, 0.62 mV | ff_hot sample 1 |
+| Loop gain | 0.4 to 1.6 | 0.87; 1.08; 0.73 | tt; ss_cold; ff_hot |
+| Hold drift over 200 us | at most 0.4 mV | 0.31 mV | ff_hot |
+| Comparator noise, .noise estimate | at most 0.5 mV | 0.28 mV; 0.22 mV; 0.34 mV | tt; ss_cold; ff_hot |
+| Controller testbench mismatches, RTL | 0 | 0 | Icarus |
+| Controller outputs unknown after reset, RTL | 0 | 0 | Icarus |
+| Model agreement, SNDR, controller flow | | not built | signoff/pending |
+
+The controller's share of the power is the OpenSTA estimate on the Yosys netlist with sg13g2_stdcell
+at typical, with activity from the same conversion record. One converter run (adc_dc at tt, 17.45 us
+of transient) took 28 minutes on one thread in that run, with the other four converter runs beside
+it, against its 45-minute time-out; the whole of CI took 29 minutes on eight cores.
 
 ## Ports
 

@@ -34,4 +34,4 @@ The dac bench prints max_stress_v, the largest gate-source, gate-drain or drain-
 | ss_cold, 1.08 V | 1.0 V | 1.09 V | 1.11 V | 1.09 V |
 | ff_hot, 1.32 V | 1.0 V | 1.33 V | 1.33 V | 1.33 V |
 
-The figures for the sample switch alone and for the cdac are in the design document, under results at the corners. The sample switch stays within 1.32 V at tt and ss_cold. At ff_hot, where VDD itself is 1.32 V, its inverters overshoot the supply by up to 75 mV at their edges. The cdac has larger faults of its own, described in the note on bottom plates at the start of track.
+The figures for the sample switch alone and for the cdac are in the design document, under results at the corners. The sample switch stays within 1.32 V at tt and ss_cold. At ff_hot, where VDD itself is 1.32 V, its inverters overshoot the supply by up to 75 mV at their edges. The cdac's own faults are described in the note on bottom plates at the start of track.
