@@ -81,7 +81,7 @@ failing item stands on the pending list, signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make all` | netlists the xschem cells and builds the controller's d_cosim library |
+| `make all` | netlists the xschem cells, builds the controller's d_cosim library and synthesises the controller with Yosys |
 | `make convert` | runs the whole converter on transistors at tt and prints its 16 codes |
 | `make test` | runs the project's own tests |
 | `signoff run signoff/argot.toml` | the sign-off, every row at every corner |
