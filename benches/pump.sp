@@ -44,56 +44,25 @@ cwire_n bn vss 5f
 
 .control
 save v(bp) v(bn)
-tran 1p $&stop 0 20p
-meas tran bp_before_equal find v(bp) at=before
-meas tran bn_before_equal find v(bn) at=before
-meas tran bp_after_equal find v(bp) at=after
-meas tran bn_after_equal find v(bn) at=after
-let split_equal = ((bp_before_equal - bp_after_equal) - (bn_before_equal - bn_after_equal))*1e6
-
-alterparam skew=5p
-reset
-tran 1p $&stop 0 20p
-meas tran bp_before_s5 find v(bp) at=before
-meas tran bn_before_s5 find v(bn) at=before
-meas tran bp_after_s5 find v(bp) at=after
-meas tran bn_after_s5 find v(bn) at=after
-let split_s5 = ((bp_before_s5 - bp_after_s5) - (bn_before_s5 - bn_after_s5))*1e6
-
-alterparam skew=10p
-reset
-tran 1p $&stop 0 20p
-meas tran bp_before_s10 find v(bp) at=before
-meas tran bn_before_s10 find v(bn) at=before
-meas tran bp_after_s10 find v(bp) at=after
-meas tran bn_after_s10 find v(bn) at=after
-let split_s10 = ((bp_before_s10 - bp_after_s10) - (bn_before_s10 - bn_after_s10))*1e6
-
-alterparam skew=20p
-reset
-tran 1p $&stop 0 20p
-meas tran bp_before_s20 find v(bp) at=before
-meas tran bn_before_s20 find v(bn) at=before
-meas tran bp_after_s20 find v(bp) at=after
-meas tran bn_after_s20 find v(bn) at=after
-let split_s20 = ((bp_before_s20 - bp_after_s20) - (bn_before_s20 - bn_after_s20))*1e6
-
-alterparam skew=50p
-reset
-tran 1p $&stop 0 20p
-meas tran bp_before_s50 find v(bp) at=before
-meas tran bn_before_s50 find v(bn) at=before
-meas tran bp_after_s50 find v(bp) at=after
-meas tran bn_after_s50 find v(bn) at=after
-let split_s50 = ((bp_before_s50 - bp_after_s50) - (bn_before_s50 - bn_after_s50))*1e6
+* skew 0 is the pair of equal pulses
+foreach skew 0 5 10 20 50
+  alterparam skew={$skew}p
+  reset
+  tran 1p $&stop 0 20p
+  meas tran bp_before_s$skew find v(bp) at=before
+  meas tran bn_before_s$skew find v(bn) at=before
+  meas tran bp_after_s$skew find v(bp) at=after
+  meas tran bn_after_s$skew find v(bn) at=after
+  let split = ((bp_before_s$skew - bp_after_s$skew) - (bn_before_s$skew - bn_after_s$skew))*1e6
+  set split_$skew = "$&split"
+end
 
 * body difference per ps of skew, in uV, less that of equal pulses
-* each run's vectors stay in its own plot
-let offset_uv = tran1.split_equal
-let slope_5ps_uv = (tran2.split_s5 - tran1.split_equal)/5
-let slope_10ps_uv = (tran3.split_s10 - tran1.split_equal)/10
-let slope_20ps_uv = (tran4.split_s20 - tran1.split_equal)/20
-let slope_50ps_uv = (split_s50 - tran1.split_equal)/50
+let offset_uv = $split_0
+let slope_5ps_uv = ($split_5 - $split_0)/5
+let slope_10ps_uv = ($split_10 - $split_0)/10
+let slope_20ps_uv = ($split_20 - $split_0)/20
+let slope_50ps_uv = ($split_50 - $split_0)/50
 let small_to_large = slope_5ps_uv/slope_50ps_uv
 print offset_uv slope_5ps_uv slope_10ps_uv slope_20ps_uv slope_50ps_uv small_to_large
 .endc
