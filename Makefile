@@ -69,4 +69,4 @@ clean:
 
 convert: all
 	signoff sim signoff/argot.toml adc_dc --corner tt
-	@cat build/signoff/argot.sim.adc_dc/spec/adc_dc/tt/post.log 2>/dev/null | grep '^point' || true
+	@grep '^point' build/signoff/argot.sim.adc_dc/spec/adc_dc/tt/post.log
