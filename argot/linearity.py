@@ -23,6 +23,8 @@ def _points(inputs_v, codes):
 def endpoint_error_lsb(inputs_v, codes):
     """Largest code error in LSB against the line through the two end points, with its sign."""
     x, y = _points(inputs_v, codes)
+    if y[-1] <= y[0]:
+        raise ValueError("codes do not rise with the input")
     line = y[0] + (y[-1] - y[0]) * (x - x[0]) / (x[-1] - x[0])
     error = y - line
     worst = int(np.argmax(np.abs(error)))

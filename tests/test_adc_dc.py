@@ -58,6 +58,55 @@ def test_main_prints_figures(tmp_path, capsys):
     assert "power_uw" not in figures
 
 
+@pytest.mark.parametrize("offset, offset_mv, code_error", [(0.0, 0.0, 0.80), (-0.5e-3, 0.5, 0.60)])
+def test_main_prints_magnitudes(tmp_path, capsys, offset, offset_mv, code_error):
+    # the endpoint fit reads -0.80 LSB for the ideal quantiser, +0.60 at -0.5 mV;
+    # both figures are printed as magnitudes
+    write_record(tmp_path / "adc_record.txt", ideal_codes(offset=offset))
+    write_power(tmp_path / "adc_power.txt")
+    assert adc_dc.main(str(tmp_path)) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["offset_mv"]) == pytest.approx(offset_mv, abs=0.05)
+    assert float(figures["code_error_lsb"]) == pytest.approx(code_error, abs=0.005)
+
+
+def test_analog_power_sums_every_source(tmp_path, capsys):
+    # unequal powers, two of them negative, so each term and its sign counts
+    write_record(tmp_path / "adc_record.txt", ideal_codes())
+    write_power(tmp_path / "adc_power.txt", lines=("vdd -30e-6", "vrefp -8e-6", "vrefn 1e-6", "vcm -2e-6"))
+    assert adc_dc.main(str(tmp_path)) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["analog_power_uw"]) == pytest.approx(41.0, abs=1e-3)
+
+
+def test_missing_power_fails(tmp_path):
+    write_record(tmp_path / "adc_record.txt", ideal_codes())
+    with pytest.raises(OSError):
+        adc_dc.main(str(tmp_path))
+
+
+@pytest.mark.parametrize("lines", [("vdd -30e-6", "vrefp -8e-6", "vrefn x", "vcm 1e-9"),
+                                   ("vdd -30e-6 W", "vrefp -8e-6", "vrefn 1e-6", "vcm 1e-9")])
+def test_garbled_power_fails(tmp_path, lines):
+    write_power(tmp_path / "adc_power.txt", lines=lines)
+    with pytest.raises(ValueError):
+        adc_dc.read_power(tmp_path / "adc_power.txt")
+
+
+def test_empty_record_fails(tmp_path):
+    path = tmp_path / "adc_record.txt"
+    path.write_text("")
+    with pytest.raises(ValueError, match="empty record"):
+        adc_dc.read_table(path)
+
+
+def test_record_without_conversions_fails(tmp_path):
+    write_record(tmp_path / "adc_record.txt", [])
+    write_power(tmp_path / "adc_power.txt")
+    with pytest.raises(ValueError, match="0 conversions"):
+        adc_dc.main(str(tmp_path))
+
+
 def test_missing_conversion_fails(tmp_path):
     write_record(tmp_path / "adc_record.txt", ideal_codes()[:15], inputs=INPUTS[:15])
     write_power(tmp_path / "adc_power.txt")

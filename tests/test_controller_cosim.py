@@ -42,14 +42,40 @@ def figures(tmp_path_factory):
     return values
 
 
+def trial_code(code, bit):
+    # the bits above decided as in code, the bit under trial set, the rest clear
+    return (code >> (bit + 1) << (bit + 1)) | (1 << bit)
+
+
 def test_codes(figures):
     # dec held high gives full scale; dec high at even edges gives 0101010101
     assert figures['code_first'] == pytest.approx(1023, abs=0.01)
     assert figures['code_second'] == pytest.approx(341, abs=0.01)
 
 
+@pytest.mark.parametrize('name, code', [('code_third', 204), ('code_fourth', 240),
+                                        ('code_fifth', 768)])
+def test_pattern_codes(figures, name, code):
+    # dout bits 3 and 1 differ in 204, bits 4 and 3 in 240, bits 9 and 7 in 768
+    assert figures[name] == pytest.approx(code, abs=0.01)
+
+
+def test_trial_model():
+    assert [trial_code(204, 9 - trial) for trial in range(10)] == \
+        [512, 256, 128, 192, 224, 208, 200, 204, 206, 205]
+
+
+@pytest.mark.parametrize('trial', range(10))
+def test_trials(figures, trial):
+    # the third conversion, 204, read in cycle 2 + trial
+    want = trial_code(204, 9 - trial)
+    assert figures[f'trial{trial}_dac_p'] == pytest.approx(want, abs=0.01)
+    assert figures[f'trial{trial}_dac_n'] == pytest.approx(1023 - want, abs=0.01)
+
+
 def test_done_only_after_conversions(figures):
     assert figures['done_count'] == pytest.approx(2, abs=0.01)
+    assert figures['done_count_all'] == pytest.approx(5, abs=0.01)
     assert figures['done_first'] == pytest.approx(edge(28), abs=0.3e-9)
     assert figures['done_second'] == pytest.approx(edge(40), abs=0.3e-9)
 

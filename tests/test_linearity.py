@@ -24,6 +24,32 @@ def test_offset_sees_half_millivolt_with_its_sign(shift):
     assert found == pytest.approx(shift, abs=0.05e-3)
 
 
+@pytest.mark.parametrize("shift", [0.0, 0.5e-3, -0.5e-3])
+def test_offset_is_divided_by_the_gain(shift):
+    # unquantised codes of gain 1.5 put the offset exactly on the fitted line
+    codes = 1.5 * (INPUTS + shift) / LSB + linearity.MID_CODE
+    assert linearity.offset_v(INPUTS, codes) == pytest.approx(shift, abs=1e-9)
+
+
+@pytest.mark.parametrize("shift", [0.5e-3, -0.5e-3])
+def test_offset_at_gain_one_and_a_half(shift):
+    found = linearity.offset_v(INPUTS, quantise(INPUTS, offset=shift, gain=1.5))
+    assert found == pytest.approx(shift, abs=0.1e-3)
+
+
+def test_ideal_quantiser_code_error():
+    # the 16 points of the converter's dc bench, read by an ideal quantiser
+    codes = quantise(INPUTS)
+    assert list(codes) == [code for code, fraction in POINTS]
+    assert linearity.endpoint_error_lsb(INPUTS, codes) == pytest.approx(-0.80, abs=0.005)
+
+
+@pytest.mark.parametrize("shift, error", [(0.5e-3, 0.80), (-0.5e-3, 0.60)])
+def test_quantiser_code_error_with_offset(shift, error):
+    codes = quantise(INPUTS, offset=shift)
+    assert linearity.endpoint_error_lsb(INPUTS, codes) == pytest.approx(error, abs=0.005)
+
+
 def test_offset_of_gain_error_alone_is_small():
     found = linearity.offset_v(INPUTS, quantise(INPUTS, gain=1.01))
     assert abs(found) < 0.1e-3
@@ -60,6 +86,20 @@ def test_endpoint_error_picks_the_worst_in_either_order():
     ([0.1, float("nan"), 0.3], [1, 2, 3]),
     ([0.1, 0.2, 0.3], [3, 2, 1]),
 ])
-def test_bad_points_fail(inputs, codes):
+@pytest.mark.parametrize("function", [linearity.offset_v, linearity.endpoint_error_lsb])
+def test_bad_points_fail(function, inputs, codes):
     with pytest.raises(ValueError):
-        linearity.offset_v(inputs, codes)
+        function(inputs, codes)
+
+
+@pytest.mark.parametrize("function", [linearity.offset_v, linearity.endpoint_error_lsb])
+@pytest.mark.parametrize("inputs, codes", [
+    (None, [1, 2, 3]),
+    ([0.1, 0.2, 0.3], None),
+    (["0.1", "x", "0.3"], [1, 2, 3]),
+    ([0.1, 0.2, 0.3], [1, float("inf"), 3]),
+    ([[0.1, 0.2, 0.3]], [[1, 2, 3]]),
+])
+def test_missing_or_garbled_points_fail(function, inputs, codes):
+    with pytest.raises((ValueError, TypeError)):
+        function(inputs, codes)

@@ -1,7 +1,9 @@
 `timescale 1ps/1ps
 
 // dac_p and dac_n are ands of code and convert, which glitch where both
-// change at one edge; RTL only, as it reads the registers by name
+// change at one edge; RTL only, as it reads the registers by name. Each
+// hazard also counts as a failure of the logic bench, which prints its
+// failures half a period after the last edge checked here.
 module argot_ctrl_hazard;
 
   integer hazards = 0;
@@ -15,7 +17,11 @@ module argot_ctrl_hazard;
     #1000;
     if (argot_ctrl_tb.dut.convert !== convert_before) begin
       frame_edges = frame_edges + 1;
-      if (argot_ctrl_tb.dut.code !== code_before) hazards = hazards + 1;
+      if (argot_ctrl_tb.dut.code !== code_before) begin
+        hazards = hazards + 1;
+        argot_ctrl_tb.failures = argot_ctrl_tb.failures + 1;
+        $display("hazard at %0t ps: code and convert change at one edge", $time);
+      end
     end
   end
 

@@ -1,4 +1,4 @@
-controller in d_cosim: reset, refresh frame, two conversions
+controller in d_cosim: reset, refresh frame, five conversions
 .include $ROOT/spice/controller.spice
 
 .param vdd=1.2
@@ -13,7 +13,13 @@ vtm tm 0 0
 * dec held high in the first conversion, then toggled a quarter period
 * before each rising edge, high at even edges
 vtoggle toggle 0 pulse(0 {vdd} {period/4} 100p 100p {period-100p} {2*period})
-bdec dec 0 v = time < 2.3u ? {vdd} : v(toggle)
+* then codes 204, 240 and 768, each bit set a quarter period before its
+* decision edge, from edge 43 on
+vpattern pattern 0 pwl(0.000n 0 3770.818n 0 3770.918n {vdd} 3937.484n {vdd}
++ 3937.584n 0 4104.150n 0 4104.250n {vdd} 4270.816n {vdd} 4270.916n 0
++ 4770.814n 0 4770.914n {vdd} 5104.146n {vdd} 5104.246n 0 5604.144n 0
++ 5604.244n {vdd} 5770.810n {vdd} 5770.910n 0)
+bdec dec 0 v = time < 2.3u ? {vdd} : time < 3.42u ? v(toggle) : v(pattern)
 
 xctrl clk rst_n tm tm dec sample track
 + p9 p8 p7 p6 p5 p4 p3 p2 p1 p0
@@ -33,17 +39,23 @@ bdac_n dac_n_code 0 v = (512*v(n9)+256*v(n8)+128*v(n7)+64*v(n6)+32*v(n5)
 set num_threads=1
 save done sample track pre cal comp_en raw raw_valid
 + dout_code dac_p_code dac_n_code
-tran 50p 3.6u
+tran 50p 6.5u
 * port record for the power estimate, written to the working folder
 eprvcd xctrl.d_clk xctrl.d_rst_n xctrl.d_tm_raw xctrl.d_tm_short xctrl.d_dec > controller.vcd
 * dout changes with done, so it is read when done falls
 meas tran code_first find v(dout_code) when v(done)=0.6 fall=1
 meas tran code_second find v(dout_code) when v(done)=0.6 fall=2
+meas tran code_third find v(dout_code) when v(done)=0.6 fall=3
+meas tran code_fourth find v(dout_code) when v(done)=0.6 fall=4
+meas tran code_fifth find v(dout_code) when v(done)=0.6 fall=5
 meas tran done_first when v(done)=0.6 rise=1
 meas tran done_second when v(done)=0.6 rise=2
 meas tran done_area integ v(done) from=0 to=3.6u
 let done_count = done_area/(1.2*83.333n)
 print done_count
+meas tran done_area_all integ v(done) from=0 to=6.5u
+let done_count_all = done_area_all/(1.2*83.333n)
+print done_count_all
 meas tran pre_fall when v(pre)=0.6 fall=1
 meas tran cal_rise when v(cal)=0.6 rise=1
 meas tran cal_fall when v(cal)=0.6 fall=1
@@ -63,5 +75,26 @@ meas tran refresh_dac_p find v(dac_p_code) at=1u
 meas tran refresh_dac_n find v(dac_n_code) at=1u
 meas tran msb_dac_p find v(dac_p_code) at=1.6u
 meas tran msb_dac_n find v(dac_n_code) at=1.6u
+* trials of the third conversion, read where clk falls in cycles 2 to 11
+meas tran trial0_dac_p find v(dac_p_code) at=3583.319n
+meas tran trial0_dac_n find v(dac_n_code) at=3583.319n
+meas tran trial1_dac_p find v(dac_p_code) at=3666.652n
+meas tran trial1_dac_n find v(dac_n_code) at=3666.652n
+meas tran trial2_dac_p find v(dac_p_code) at=3749.985n
+meas tran trial2_dac_n find v(dac_n_code) at=3749.985n
+meas tran trial3_dac_p find v(dac_p_code) at=3833.318n
+meas tran trial3_dac_n find v(dac_n_code) at=3833.318n
+meas tran trial4_dac_p find v(dac_p_code) at=3916.651n
+meas tran trial4_dac_n find v(dac_n_code) at=3916.651n
+meas tran trial5_dac_p find v(dac_p_code) at=3999.984n
+meas tran trial5_dac_n find v(dac_n_code) at=3999.984n
+meas tran trial6_dac_p find v(dac_p_code) at=4083.317n
+meas tran trial6_dac_n find v(dac_n_code) at=4083.317n
+meas tran trial7_dac_p find v(dac_p_code) at=4166.650n
+meas tran trial7_dac_n find v(dac_n_code) at=4166.650n
+meas tran trial8_dac_p find v(dac_p_code) at=4249.983n
+meas tran trial8_dac_n find v(dac_n_code) at=4249.983n
+meas tran trial9_dac_p find v(dac_p_code) at=4333.316n
+meas tran trial9_dac_n find v(dac_n_code) at=4333.316n
 .endc
 .end
