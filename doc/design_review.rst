@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before circuit work against the specification and the locked limits, and a
-second review added three cases. Each row gives the failing case, its severity, the fix or the
+second review added three cases. Rows 13 to 19 come from the review of the first landing, read from
+its netlists, benches and waveforms on the schematic. Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A row whose test belongs to later work says
 "not yet run".
 
@@ -88,9 +89,11 @@ reason for none, and the test or run that covers it. A row whose test belongs to
        the stored error is s times sqrt(G/(2-G)), 0.35 to 0.45 mV rms at the planned 0.35 mV,
        held for 200 us. No row counts it, because transient devices are silent.
      - major
-     - Not fixed yet. The rule is to step the pump current down to 1/2, 1/3 and 1/4 in the last
-       three cancellation cycles and to add the frozen noise's 3 sigma to the residual budget.
-     - still open, on the pending list
+     - Half fixed. The residual row now judges the static residual plus 3 sigma of the frozen
+       noise, which the oc bench estimates in the same run from .noise and the measured loop gain.
+       The pump steps to 1/2, 1/3 and 1/4 in the last three cancellation cycles are not built.
+     - oc bench, residual_offset row on residual_total_mv; the steps are on the pending list
+       (frozen_noise)
    * - 11
      - The refresh frame defined only the top plates. Reusing the track state leaves the bottom
        plates on a moving input, which drives about 2.8 mV through the top-plate switches at the
@@ -108,3 +111,52 @@ reason for none, and the test or run that covers it. A row whose test belongs to
        and the pump stays off in every frame, and the frame after reset or a mode change is then
        precharge only, with DONE and RAW_VALID suppressed.
      - not yet run (test modes not built), on the pending list
+   * - 13
+     - The phase detector's minimum-size input gates set the residual: the second-stage outputs
+       fall at only 0.6 to 0.8 V/ns in cancellation, so their threshold mismatch is 15 to 25 ps,
+       and the loop settles at 19 to 58 ps instead of zero. Residual sigma is 0.33 to 0.36 mV, and
+       seed 11 at ff_hot gives 0.708 mV, which ten samples hid.
+     - blocker
+     - Not fixed yet. The residual rows take 30 samples at every corner. The larger detector input
+       stage and latch are not built.
+     - residual_offset row, 30 samples at every corner; on the pending list (static_residual)
+   * - 14
+     - Frozen noise with the stepped pump is about s/2, so the first cut's worst residual plus 3
+       sigma of it comes to 0.94 to 1.09 mV.
+     - blocker
+     - Not fixed yet: it needs rows 10 and 13.
+     - residual_offset row on residual_total_mv; listed as failing on the pending list
+   * - 15
+     - At ff_hot 90% of the 26 mV common droop is the input pair's own junction leakage, and the
+       margin of the drift row is only a 3.3% leakage difference, which the kit cannot mismatch.
+     - major
+     - Partly fixed. The hold bench prints beside the drift the drift that a 10% difference of the
+       bodies' leakage would add, and it reads above the row's margin. The drift itself is not yet
+       reduced to 0.2 mV.
+     - hold bench at ff_hot, leak_difference_mv; on the pending list (hold_common_droop)
+   * - 16
+     - The done chain undershoots to -0.40 V (1.72 V gate-source) and the detector's stack node
+       reaches 1.70 V, above the kit's 1.6 V terminal limit.
+     - major
+     - Not fixed yet.
+     - on the pending list (device_stress)
+   * - 17
+     - The oc bench's gain 1 - dt2/dt1 assumes settling at zero delay, and the noise bench's
+       first-stage gain came from a 1 mV probe that a sample's offset swamps.
+     - major
+     - Fixed. The oc bench takes the loop gain from plus and minus 10 mV injections, so the
+       sample's own offset cancels, and the first-stage gain from probes of plus and minus 20 mV.
+       The noise row reads the same deck.
+     - oc and noise benches in every mismatch sample
+   * - 18
+     - A converter run takes 28 minutes, because the XSPICE devices force trtol to 1.
+     - major
+     - Not adopted yet: xtrtol 3 waits for the comparison of the five full converter runs.
+     - converter run time in the README; on the pending list (converter_time)
+   * - 19
+     - The d_cosim bit order was tested only with codes 1023 and 341 and the DAC lines only at the
+       MSB trial, so swapping dout[3] and dout[1], or dac_p[3] and dac_p[1], passed.
+     - major
+     - Fixed. The test deck also converts 204, 240 and 768 and reads the DAC code after each of
+       the ten trials.
+     - controller co-simulation tests (tests/test_controller_cosim.py)

@@ -75,7 +75,8 @@ top plates on VCM and every bottom plate on a reference, and no conversion is ma
 ## Use
 
 The project needs ngspice 45, xschem, Verilator, Yosys, OpenSTA, Icarus Verilog, the IHP SG13G2
-kit under `PDK_ROOT`, Python 3 with NumPy, and `signoff`, the project's sign-off command. `signoff
+kit under `PDK_ROOT`, Python 3 with NumPy, pytest and the klayout module, and `signoff`, the
+project's sign-off command. `signoff
 run` ends with one verdict line, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failing item stands on the pending list, signoff/pending.
 
@@ -84,5 +85,7 @@ failing item stands on the pending list, signoff/pending.
 | `make all` | netlists the xschem cells, builds the controller's d_cosim library and synthesises the controller with Yosys |
 | `make convert` | runs the whole converter on transistors at tt and prints its 16 codes |
 | `make test` | runs the project's own tests |
+| `python3 -m argot.kit_rules LAYOUT.gds` | measures LU.b and the wide-metal spacing rules on a drawn layout |
 | `signoff run signoff/argot.toml` | the sign-off, every row at every corner |
+| `signoff run signoff/core.toml` | the core alone, for DRC, LVS and extraction once it is drawn |
 | `bash .ci/run` | what CI runs: build, sign-off, tests |

@@ -6,11 +6,11 @@ argot_ctrl is the SAR controller of ARGOT: a frame sequencer of 12 CLK cycles, t
 
 | Cycle | Conversion frame | Refresh frame |
 |---|---|---|
-| 0 | sample, track; done and the new dout if the previous frame converted | pre, track |
+| 0 | sample, track; done and the new dout if the previous frame converted | pre, track; done and the new dout if the previous frame converted |
 | 1 | sample; track falls at the falling CLK edge | pre, track |
 | 2 to 11 | comp_en; bit 11 minus the cycle under trial | 2 to 4: pre, track; 5 to 10: cal, comp_en, track; 11: track only |
 
-At the rising edge that starts a bit cycle the bit under trial is set in dac_p and cleared in dac_n, and the previous decision is registered (dec = 1 keeps the bit). The LSB decision is registered at the rising edge after cycle 11, together with dout and done. In a conversion frame dac_n is the complement of dac_p; in a refresh frame both are 0. The first frame after reset is a refresh frame, and then every 200th frame.
+At the rising edge that starts a bit cycle the bit under trial is set in dac_p and cleared in dac_n, and the previous decision is registered (dec = 1 keeps the bit). The LSB decision is registered at the rising edge after cycle 11, together with dout and done, so done is high in cycle 0 of the next frame, also where that frame is a refresh frame. In a conversion frame dac_n is the complement of dac_p; in a refresh frame both are 0. The first frame after reset is a refresh frame, and then every 200th frame.
 
 ## Registers
 
@@ -91,7 +91,7 @@ The setup slack is that of dec; every gate's enable is timed, with over 80 ns of
 
 | Test | What it runs |
 |---|---|
-| tests/test_controller_cosim.py | tests/cases/controller_cosim.sp in ngspice: reset, refresh timing, two conversions (codes 1023 and 341), done count, MSB trial on both DACs |
+| tests/test_controller_cosim.py | tests/cases/controller_cosim.sp in ngspice: reset, refresh timing, five conversions (codes 1023, 341, 204, 240 and 768), done count, the DAC code on both sides after each of the ten trials of code 204 |
 | tests/test_controller_logic.py | tests/cases/argot_ctrl_tb.sv in Icarus against its reference model, on the RTL and on the netlist: 204 conversions, 3 refresh frames, a reset in the middle of a frame, unknown outputs in reset; on the RTL, tests/cases/argot_ctrl_hazard.sv counts edges that change both convert and code |
 | tests/test_controller_power.py | known answer, half clock rate, reset-only record, the cosimulation record, the 20 uW budget on both, missing and damaged records |
 | tests/test_controller_timing.py | setup and hold slack at the slow and fast corners, as in the table above, and a timed enable on each gate |
