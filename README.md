@@ -30,28 +30,35 @@ one bit per 12 MHz clock cycle.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/argot.toml` on a clean clone of
-commit 2cd470e, on 2026-12-24, on the schematic netlists; nothing is drawn or extracted yet. A row
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 52d1f10 with an
+empty HOME, on 2026-12-24, on the schematic netlists; nothing is drawn or extracted yet. A row
 judged with mismatch gives its worst sample.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | DC code error, endpoint fit, 16 points | at most 2 LSB | 0.80 LSB; 0.80 LSB; 1.27 LSB | tt; ss_cold; ff_hot |
 | Converter offset, least-squares line | at most 1 mV | 0.39 mV | tt, worse of 2 mismatch samples |
-| Power at 1 MS/s, controller included | at most 90 uW | 32.0 uW (analog 15.1, controller 16.8) | tt |
-| Residual offset after 6 cycles | at most 1 mV | 0.58 mV; 0.60 mV; 0.62 mV | tt; ss_cold; ff_hot, worst of 10 samples each |
-| Residual offset, stretch | at most 0.3 mV | missed, 0.62 mV | ff_hot sample 1 |
+| Power at 1 MS/s, controller included | at most 90 uW | 32.0 uW | tt |
+| Residual offset plus 3 sigma of frozen noise | at most 1 mV | missed: 1.33 mV; 1.32 mV; 1.48 mV | tt; ss_cold; ff_hot, worst of 30 samples each |
+| its static part | | 0.58 mV; 0.60 mV; 0.71 mV | the same samples' worst |
+| its frozen-noise sigma | | 0.26 mV; 0.25 mV; 0.27 mV | the same samples' worst |
+| Residual offset, stretch | at most 0.3 mV | missed, 1.48 mV | ff_hot sample 11 |
 | Loop gain | 0.4 to 1.6 | 0.87; 1.08; 0.73 | tt; ss_cold; ff_hot |
-| Hold drift over 200 us | at most 0.4 mV | 0.31 mV | ff_hot |
-| Comparator noise, .noise estimate | at most 0.5 mV | 0.28 mV; 0.22 mV; 0.34 mV | tt; ss_cold; ff_hot |
-| Controller testbench mismatches, RTL | 0 | 0 | Icarus |
+| Loop gain under mismatch, oc bench | | 0.70 to 1.11 | 90 samples |
+| Hold drift over 200 us | at most 0.4 mV | 0.31 mV, common droop 26.0 mV | ff_hot |
+| Drift that a 10% leakage difference would add | | 0.42 mV | ff_hot |
+| Comparator noise, .noise estimate | at most 0.5 mV | 0.29 mV; 0.23 mV; 0.35 mV | tt; ss_cold; ff_hot |
+| Controller testbench mismatches and hazards, RTL | 0 | 0 | Icarus |
 | Controller outputs unknown after reset, RTL | 0 | 0 | Icarus |
 | Model agreement, SNDR, controller flow | | not built | signoff/pending |
 
-The controller's share of the power is the OpenSTA estimate on the Yosys netlist with sg13g2_stdcell
-at typical, with activity from the same conversion record. One converter run (adc_dc at tt, 17.45 us
-of transient) took 28 minutes on one thread in that run, with the other four converter runs beside
-it, against its 45-minute time-out; the whole of CI took 29 minutes on eight cores.
+The power excludes the refresh frame. Its controller share (16.8 uW) is the OpenSTA estimate on
+the Yosys netlist with sg13g2_stdcell at typical, before placement, with activity from the same
+conversion record. An ideal quantiser reads 0.80 LSB on the 16 DC points after the endpoint fit,
+so the tt and ss_cold code error is that of quantisation alone. The residual rows are missed because
+the pump still runs at full current in every cancellation cycle and the phase detector's input
+gates are minimum size; both stand on the pending list. The whole of CI took 49 minutes on eight
+cores, the converter runs about 28 minutes each.
 
 ## Ports
 
