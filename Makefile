@@ -6,9 +6,9 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; se
 CELLS := comparator phase_detector charge_pump sample_switch cdac
 PYTHON ?= python3
 
-.PHONY: all netlist cosim test clean convert
+.PHONY: all netlist cosim test clean convert crossings layout kit_rules
 
-all: netlist cosim synth
+all: netlist cosim synth layout
 
 netlist: $(CELLS:%=build/netlist/%.spice)
 
@@ -17,6 +17,26 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	cd xschem && $(XSCHEM) -o ../build/netlist -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@
+
+LAYOUT_CELLS := charge_pump phase_detector comparator
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
+	@test -f $@ || { tail build/layout/$*.log; exit 1; }
+
+# the project's own measure of LU.b and the wide-metal spacing rules on the drawn core
+kit_rules: build/layout/core.gds
+	$(PYTHON) -m argot.kit_rules build/layout/core.gds --cell core
+
+# the datasheet's picture of the core, committed with this rule
+doc/core_layout.png: build/layout/core.gds layout/png.py
+	$(PYTHON) layout/png.py build/layout/core.gds $@ 600 780
 
 xschem/cdac.sch: xschem/cdac.py
 	$(PYTHON) xschem/cdac.py > $@
@@ -70,3 +90,16 @@ clean:
 convert: all
 	signoff sim signoff/argot.toml adc_dc --corner tt
 	@grep '^point' build/signoff/argot.sim.adc_dc/spec/adc_dc/tt/post.log
+
+# each block's bench once at the two crossings, outside CI; each run's logs go to build/crossings/
+CROSSING_BENCHES := pump dac oc hold adc_dc
+CROSSING_CORNERS := ss_hv_cold ff_lv_hot
+
+crossings: all
+	@rm -rf build/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+		mkdir -p build/crossings/$$bench.$$corner; \
+		signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+			> build/crossings/$$bench.$$corner/sim.log 2>&1 || { cat build/crossings/$$bench.$$corner/sim.log; exit 1; }; \
+		cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/*.log build/crossings/$$bench.$$corner/; \
+	done; done

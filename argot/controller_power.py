@@ -90,11 +90,13 @@ def testbench(changes, end_fs, dump):
                     for time, value in values)
     lines = ['`timescale 1ps/1ps', 'module replay;']
     lines += [f'  reg {port};' for port in INPUTS]
-    lines += ['  wire sample, track, comp_en, cal, pre, done, raw, raw_valid;',
+    lines += ['  wire sample, track, comp_en, cal, pre, pump_full, pump_half, pump_third;',
+              '  wire done, raw, raw_valid;',
               '  wire [9:0] dac_p, dac_n, dout;',
               f'  {TOP} dut (.clk(clk), .rst_n(rst_n), .tm_raw(tm_raw), .tm_short(tm_short),',
               '    .dec(dec), .sample(sample), .track(track), .dac_p(dac_p), .dac_n(dac_n),',
-              '    .comp_en(comp_en), .cal(cal), .pre(pre), .dout(dout), .done(done),',
+              '    .comp_en(comp_en), .cal(cal), .pre(pre), .pump_full(pump_full),',
+              '    .pump_half(pump_half), .pump_third(pump_third), .dout(dout), .done(done),',
               '    .raw(raw), .raw_valid(raw_valid));',
               '  initial begin',
               f'    $dumpfile("{dump}");',

@@ -103,8 +103,9 @@ cdone done 0 5f
 .tran 1n 17.45u 0 5n
 
 .control
-* the d_cosim device drops trtol to 1 for the whole circuit; with trtol 7 the run stops at
-* about 5 us with timestep too small, so the slower default is kept
+* the d_cosim device drops trtol to 1 for the whole circuit; trtol 7 stops at about 5 us with
+* timestep too small, while 3 gave the same 16 codes and power within 0.11% in five full runs
+set xtrtol=3
 run
 
 * power over the 16 conversion frames, refresh frame excluded

@@ -40,8 +40,19 @@ vpre pren 0 pwl(0 0 '5*tclk' 0 '5*tclk+edge' {vdd})
 xdrive_eval eval evaln vdd vss driver
 xdrive_cal cal caln vdd vss driver
 xdrive_pre pre pren vdd vss driver
+* pump steps to 1/2, 1/3 and 1/4 in cycles 8, 9 and 10
+vfull fulln 0 pwl(0 0 '8*tclk' 0 '8*tclk+edge' {vdd} '11*tclk' {vdd} '11*tclk+edge' 0)
+vhalf halfn 0 pwl(0 0 '9*tclk' 0 '9*tclk+edge' {vdd} '11*tclk' {vdd} '11*tclk+edge' 0)
+vthird thirdn 0 pwl(0 0 '10*tclk' 0 '10*tclk+edge' {vdd} '11*tclk' {vdd} '11*tclk+edge' 0)
+xdrive_full pump_full fulln vdd vss driver
+xdrive_half pump_half halfn vdd vss driver
+xdrive_third pump_third thirdn vdd vss driver
 
-xcore inp inn vcm_r eval cal pre dec vdd vss core
+xcore inp inn vcm_r eval cal pre pump_full pump_half pump_third dec bp bn vdd vss core
+* stand-in for the n-well to substrate junctions of the two bodies: the kit has no plain n-well
+* diode, and its ddnwpsub models that junction by area and perimeter; each drawn well is 7.64 x 3.78 um
+xwell_p bp vss ddnwpsub w=7.64u l=3.78u
+xwell_n bn vss ddnwpsub w=7.64u l=3.78u
 * controller input buffer
 xload decn dec vdd vss driver
 
@@ -57,15 +68,17 @@ bsearch 0 trial i='v(update)*(v(dec) > 0.5*vdd ? -1 : 1)/10n
 .csparam offset_v=offset stop='search2+25*tclk' first='held-1n' second='search2+25*tclk-1n' late='release-1n'
 
 .control
-save v(trial) v(xcore.bp) v(xcore.bn) v(dec)
+* every node, for the stress figure of argot.stress
+save all
 * long steps through the quiet hold; the edges are breakpoints of the sources
 tran 0.1n $&stop 0 20n
+write stress.raw
 meas tran trip_first find v(trial) at=first
 meas tran trip_second find v(trial) at=second
-meas tran bp_start find v(xcore.bp) at=first
-meas tran bn_start find v(xcore.bn) at=first
-meas tran bp_end find v(xcore.bp) at=late
-meas tran bn_end find v(xcore.bn) at=late
+meas tran bp_start find v(bp) at=first
+meas tran bn_start find v(bn) at=first
+meas tran bp_end find v(bp) at=late
+meas tran bn_end find v(bn) at=late
 let drift_mv = abs(trip_second - trip_first)*1e3
 let droop_mv = (bp_start + bn_start - bp_end - bn_end)*0.5e3
 let split_mv = ((bp_end - bn_end) - (bp_start - bn_start))*1e3

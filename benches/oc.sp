@@ -43,8 +43,19 @@ vpre pren 0 pwl(0 0 '5*tclk' 0 '5*tclk+edge' {vdd})
 xdrive_eval eval evaln vdd vss driver
 xdrive_cal cal caln vdd vss driver
 xdrive_pre pre pren vdd vss driver
+* pump steps to 1/2, 1/3 and 1/4 in cycles 8, 9 and 10
+vfull fulln 0 pwl(0 0 '8*tclk' 0 '8*tclk+edge' {vdd} '11*tclk' {vdd} '11*tclk+edge' 0)
+vhalf halfn 0 pwl(0 0 '9*tclk' 0 '9*tclk+edge' {vdd} '11*tclk' {vdd} '11*tclk+edge' 0)
+vthird thirdn 0 pwl(0 0 '10*tclk' 0 '10*tclk+edge' {vdd} '11*tclk' {vdd} '11*tclk+edge' 0)
+xdrive_full pump_full fulln vdd vss driver
+xdrive_half pump_half halfn vdd vss driver
+xdrive_third pump_third thirdn vdd vss driver
 
-xcore inp inn vcm_r eval cal pre dec vdd vss core
+xcore inp inn vcm_r eval cal pre pump_full pump_half pump_third dec bp bn vdd vss core
+* stand-in for the n-well to substrate junctions of the two bodies: the kit has no plain n-well
+* diode, and its ddnwpsub models that junction by area and perimeter; each drawn well is 7.64 x 3.78 um
+xwell_p bp vss ddnwpsub w=7.64u l=3.78u
+xwell_n bn vss ddnwpsub w=7.64u l=3.78u
 * controller input buffer
 xload decn dec vdd vss driver
 
@@ -67,14 +78,16 @@ bhold_run xcore.xcomparator.run 0 i='hold > 0 ? ghold*(v(xcore.xcomparator.run) 
 .csparam half='vdd/2' stop='39*tclk' end='39*tclk-1n' frame='12*tclk' gain_stop='7*tclk'
 .csparam start='0.5*tclk' one='tclk' probe_v=probe gain_v=gain_input
 * pump current of each cancellation cycle, as a share of the full current
-.csparam pump1=1 pump2=1 pump3=1 pump4=1 pump5=1 pump6=1
+.csparam pump1=1 pump2=1 pump3=1 pump4='1/2' pump5='1/3' pump6='1/4'
 
 .control
-save v(xcore.outp) v(xcore.outn) v(xcore.bp) v(xcore.bn) v(trial) v(dec)
-+ v(xcore.xcomparator.xp) v(xcore.xcomparator.xn)
+* every node, for the stress figure of argot.stress
+save all
 
-* six cancellation cycles, then the trip point
-tran 0.1n $&stop
+* six cancellation cycles, then the trip point; steps of up to 0.5 ns between edges, where
+* the truncation error sets the step, move the trip point by at most 5 uV against 0.1 ns
+tran 0.1n $&stop 0 0.5n
+write stress.raw
 meas tran tp1 when v(xcore.outp)=half fall=1
 meas tran tn1 when v(xcore.outn)=half fall=1
 meas tran tp2 when v(xcore.outp)=half fall=2
@@ -88,8 +101,8 @@ meas tran tn5 when v(xcore.outn)=half fall=5
 meas tran tp6 when v(xcore.outp)=half fall=6
 meas tran tn6 when v(xcore.outn)=half fall=6
 meas tran trip find v(trial) at=end
-meas tran body_p find v(xcore.bp) at=frame
-meas tran body_n find v(xcore.bn) at=frame
+meas tran body_p find v(bp) at=frame
+meas tran body_n find v(bn) at=frame
 let dt1_ps = (tp1 - tn1)*1e12
 let dt2_ps = (tp2 - tn2)*1e12
 let dt3_ps = (tp3 - tn3)*1e12
@@ -104,7 +117,7 @@ set residual = $&residual_mv
 * loop gain about the settled delay: the sample's own offset cancels between the two signs
 alterparam inject=$&gain_v
 reset
-tran 0.1n $&gain_stop
+tran 0.1n $&gain_stop 0 0.5n
 meas tran tp1_pos when v(xcore.outp)=half fall=1
 meas tran tn1_pos when v(xcore.outn)=half fall=1
 meas tran tp2_pos when v(xcore.outp)=half fall=2
@@ -115,7 +128,7 @@ set step1_pos = $&step1
 set step2_pos = $&step2
 alterparam inject=-$&gain_v
 reset
-tran 0.1n $&gain_stop
+tran 0.1n $&gain_stop 0 0.5n
 meas tran tp1_neg when v(xcore.outp)=half fall=1
 meas tran tn1_neg when v(xcore.outn)=half fall=1
 meas tran tp2_neg when v(xcore.outp)=half fall=2

@@ -33,10 +33,17 @@ vdnn dnn 0 pwl(0 {vdd} {start} {vdd} 'start+edge' 0 'start+common' 0 'start+comm
 xdrive_up up upn vdd vss driver
 xdrive_dn dn dnn vdd vss driver
 
-xpump up dn cal pre vcm_r bp bn vdd vss charge_pump
+* full pump current
+xpump up dn cal pre vcm_r bp bn vdd vdd vdd vdd vss charge_pump
 * storage as in the core, and its wire loads
-xstore_p bp vdd cap_cmim w=36.5u l=36.5u m=1
-xstore_n bn vdd cap_cmim w=36.5u l=36.5u m=1
+xstore_p1 bp vdd cap_cmim w=28.3u l=28.3u m=1
+xstore_p2 bp vdd cap_cmim w=28.3u l=28.3u m=1
+xstore_p3 bp vdd cap_cmim w=28.3u l=28.3u m=1
+xstore_p4 bp vdd cap_cmim w=28.3u l=28.3u m=1
+xstore_n1 bn vdd cap_cmim w=28.3u l=28.3u m=1
+xstore_n2 bn vdd cap_cmim w=28.3u l=28.3u m=1
+xstore_n3 bn vdd cap_cmim w=28.3u l=28.3u m=1
+xstore_n4 bn vdd cap_cmim w=28.3u l=28.3u m=1
 cwire_p bp vss 5f
 cwire_n bn vss 5f
 

@@ -36,6 +36,9 @@ module argot_ctrl (
   output logic       comp_en,
   output logic       cal,
   output logic       pre,
+  output logic       pump_full,
+  output logic       pump_half,
+  output logic       pump_third,
   output logic [9:0] dout,
   output logic       done,
   output logic       raw,
@@ -85,10 +88,11 @@ module argot_ctrl (
   // where Verilator starts them: a deck that holds rst_n low from time zero
   // gives them no reset edge.
   assign frame_enable  = reset_n && last;
-  // phase outputs change into cycles 0, 1 (done), 2, 5 and 11; the reset
-  // synchroniser needs every edge while reset_n is low
+  // phase outputs change into cycles 0, 1 (done), 2, 5 and 11, and in a
+  // refresh frame into 8 to 10 (pump steps); the reset synchroniser needs
+  // every edge while reset_n is low
   assign phase_enable  = !reset_n || last || cycle == 4'd0 || cycle == 4'd1 || cycle == 4'd4
-                         || cycle == 4'd10;
+                         || cycle == 4'd10 || (refresh && cycle >= 4'd7 && cycle <= 4'd9);
   // code bit k is set into cycle 11 - k and decided into cycle 12 - k, and
   // all are cleared into cycle 0; a refresh frame clears them into cycle 1
   assign upper_enable  = reset_n && (refresh ? cycle == 4'd0
@@ -182,6 +186,9 @@ module argot_ctrl (
       pre        <= 1'b1;
       cal        <= 1'b0;
       comp_en    <= 1'b0;
+      pump_full  <= 1'b1;
+      pump_half  <= 1'b1;
+      pump_third <= 1'b1;
       done       <= 1'b0;
     end else begin
       sample     <= !refresh_next && cycle_next < 4'd2;
@@ -192,6 +199,10 @@ module argot_ctrl (
       cal        <= refresh_next && cycle_next >= 4'd5 && cycle_next < 4'd11;
       comp_en    <= refresh_next ? (cycle_next >= 4'd5 && cycle_next < 4'd11)
                                  : cycle_next >= 4'd2;
+      // pump steps to 1/2, 1/3 and 1/4 in cancellation cycles 8, 9 and 10
+      pump_full  <= !(refresh_next && cycle_next >= 4'd8 && cycle_next < 4'd11);
+      pump_half  <= !(refresh_next && cycle_next >= 4'd9 && cycle_next < 4'd11);
+      pump_third <= !(refresh_next && cycle_next == 4'd10);
       done       <= last && convert;
     end
   end

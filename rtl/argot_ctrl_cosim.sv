@@ -2,7 +2,7 @@
 // vectors of at most 32 bits; make cosim checks the order vlnggen gives them
 module argot_ctrl_cosim (
   input  logic [4:0]  inputs,
-  output logic [24:0] analog_outputs,
+  output logic [27:0] analog_outputs,
   output logic [12:0] digital_outputs
 );
 
@@ -12,13 +12,16 @@ module argot_ctrl_cosim (
     .tm_raw    (inputs[2]),
     .tm_short  (inputs[3]),
     .dec       (inputs[4]),
-    .sample    (analog_outputs[24]),
-    .track     (analog_outputs[23]),
-    .dac_p     (analog_outputs[22:13]),
-    .dac_n     (analog_outputs[12:3]),
-    .comp_en   (analog_outputs[2]),
-    .cal       (analog_outputs[1]),
-    .pre       (analog_outputs[0]),
+    .sample    (analog_outputs[27]),
+    .track     (analog_outputs[26]),
+    .dac_p     (analog_outputs[25:16]),
+    .dac_n     (analog_outputs[15:6]),
+    .comp_en   (analog_outputs[5]),
+    .cal       (analog_outputs[4]),
+    .pre       (analog_outputs[3]),
+    .pump_full (analog_outputs[2]),
+    .pump_half (analog_outputs[1]),
+    .pump_third(analog_outputs[0]),
     .dout      (digital_outputs[12:3]),
     .done      (digital_outputs[2]),
     .raw       (digital_outputs[1]),

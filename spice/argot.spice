@@ -8,7 +8,7 @@ xctrl clk_buf rst_n tm_raw tm_short dec
 + sample_d track_d
 + dac_p9_d dac_p8_d dac_p7_d dac_p6_d dac_p5_d dac_p4_d dac_p3_d dac_p2_d dac_p1_d dac_p0_d
 + dac_n9_d dac_n8_d dac_n7_d dac_n6_d dac_n5_d dac_n4_d dac_n3_d dac_n2_d dac_n1_d dac_n0_d
-+ comp_en_d cal_d pre_d
++ comp_en_d cal_d pre_d pump_full_d pump_half_d pump_third_d
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done raw raw_valid
 + vdd vss controller
 
@@ -20,6 +20,9 @@ xb_sample sample_d sample vdd vss port_buffer
 xb_track track_d track vdd vss port_buffer
 xb_cal cal_d cal vdd vss port_buffer
 xb_pre pre_d pre vdd vss port_buffer
+xb_pump_full pump_full_d pump_full vdd vss port_buffer
+xb_pump_half pump_half_d pump_half vdd vss port_buffer
+xb_pump_third pump_third_d pump_third vdd vss port_buffer
 
 * comparator clock: eval = comp_en and not clk
 * comp_en moves only just after a rising clk edge, while clk is high, so eval cannot glitch
@@ -35,7 +38,11 @@ xdac_n top_n vinn gate_n sample track
 
 * comparator and cancellation loop
 * inp is the N-side top plate, so dec = 1 when the input lies above the trial level
-xcore top_n top_p vcm eval cal pre dec vdd vss core
+xcore top_n top_p vcm eval cal pre pump_full pump_half pump_third dec bp bn vdd vss core
+* stand-in for the n-well to substrate junctions of the two bodies: the kit has no plain n-well
+* diode, and its ddnwpsub models that junction by area and perimeter; each drawn well is 7.64 x 3.78 um
+xwell_p bp vss ddnwpsub w=7.64u l=3.78u
+xwell_n bn vss ddnwpsub w=7.64u l=3.78u
 .ends argot
 
 .subckt port_buffer in out vdd vss

@@ -91,6 +91,16 @@ def test_refresh_frame(figures):
     assert figures['refresh_dac_n'] == pytest.approx(0, abs=0.01)
 
 
+def test_pump_steps(figures):
+    # 1/2, 1/3 and 1/4 in cycles 8, 9 and 10 of the refresh frame, full again with cal's fall
+    assert figures['full_fall'] == pytest.approx(edge(12), abs=0.3e-9)
+    assert figures['half_fall'] == pytest.approx(edge(13), abs=0.3e-9)
+    assert figures['third_fall'] == pytest.approx(edge(14), abs=0.3e-9)
+    for line in ('full', 'half', 'third'):
+        assert figures[f'{line}_rise'] == pytest.approx(edge(15), abs=0.3e-9)
+    assert figures['reset_full'] == pytest.approx(1.2, abs=0.01)
+
+
 def test_conversion_frame(figures):
     assert figures['sample_rise'] == pytest.approx(edge(16), abs=0.3e-9)
     assert figures['sample_fall'] == pytest.approx(edge(18), abs=0.3e-9)

@@ -155,13 +155,15 @@ for position, k in enumerate(range(9, -1, -1)):
     group(str(2 ** k), "b%d" % k, 2 ** k, 1200 * position)
 group("dummy", "dummy", 1, 1200 * 10)
 
-# shared enable: the references connect only after sample_late falls, once the gate line is falling
+# shared enable: the references connect only after sample_late falls, once the gate line has fallen
 inverter("DELAY1", -400, 200, "sample", "delay1", 0.3, 0.6)
 inverter("DELAY2", -400, 400, "delay1", "delay2", 0.3, 0.6)
+capacitor("CDELAY2", -700, 450, "delay2", "vss", "6.0e-6",
+          "about 55 fF: holds enable low until the gate line is off at ff_hot")
 inverter("DELAY3", -400, 600, "delay2", "late_bar", 0.3, 0.6)
 inverter("LATE", -400, 800, "late_bar", "sample_late", 1.0, 2.0)
 nor("ENABLE", -100, 200, "sample", "sample_late", "enable", 2.0, 2.0)
-text(0, 160, "drives 11 gate drivers and the footer; falls fast, rises slowly, so the references open soon after sample rises and close after the gate line has begun to fall. At ff_hot the gate line is still at about 0.4 V when they close.")
+text(0, 160, "drives 11 gate drivers and the footer; falls fast, rises slowly, so the references open soon after sample rises and close after the gate line has fallen.")
 inverter("ENABLEBAR", -100, 700, "enable", "enable_bar", 2.0, 4.0)
 text(0, 880, "The 11 drivers of each kind share their enable device, so the node in series is large and a bit edge couples little into it.")
 mos("n", "MFOOT", -100, 950, "pfoot", "enable", "vss", "vss", 8.0, "footer of the 11 pgate drivers")

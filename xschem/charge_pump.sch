@@ -11,6 +11,9 @@ C {ipin.sym} -400 -180 0 0 {name=p4 lab=pre}
 C {ipin.sym} -400 -140 0 0 {name=p5 lab=vcm}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=bp}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=bn}
+C {ipin.sym} -400 60 0 0 {name=p10 lab=pump_full}
+C {ipin.sym} -400 100 0 0 {name=p11 lab=pump_half}
+C {ipin.sym} -400 140 0 0 {name=p12 lab=pump_third}
 C {iopin.sym} -400 -20 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 20 0 0 {name=p9 lab=vss}
 T {control inverters} 0 120 0 0 0.3 0.3 {}
@@ -39,56 +42,43 @@ C {lab_pin.sym} 20 430 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {minimum} 60 440 0 0 0.2 0.2 {}
 T {replica of the first-stage branch, on only while cal is high} 0 460 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 580 0 0 {name=R1 l=2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 580 0 0 {name=R1 l=2u w=4.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 610 0 0 {name=l17 sig_type=std_logic lab=rt}
 C {lab_pin.sym} -20 580 0 0 {name=l18 sig_type=std_logic lab=calb}
 C {lab_pin.sym} 20 550 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 580 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {eight copies of the comparator tail switch, so the mirror gates settle within the first cycle} 60 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 580 0 0 {name=R2 l=1u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sixteen copies of the comparator tail switch: the pump runs at twice the first stage's current for the stores} 60 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 580 0 0 {name=R2 l=1u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 610 0 0 {name=l21 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 500 580 0 0 {name=l22 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 540 550 0 0 {name=l23 sig_type=std_logic lab=rt}
 C {lab_pin.sym} 540 580 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {eight copies of one input device, at vcm} 580 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 580 0 0 {name=R3 l=1u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sixteen copies of one input device, at vcm} 580 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 580 0 0 {name=R3 l=1u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 610 0 0 {name=l25 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 1020 580 0 0 {name=l26 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1060 550 0 0 {name=l27 sig_type=std_logic lab=rt}
 C {lab_pin.sym} 1060 580 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {eight copies of the other input device, at vcm} 1100 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 740 0 0 {name=R4 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sixteen copies of the other input device, at vcm} 1100 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 740 0 0 {name=R4 l=4u w=21.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 710 0 0 {name=l29 sig_type=std_logic lab=rd}
 C {lab_pin.sym} -20 740 0 0 {name=l30 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 20 770 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 740 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {mirror input, eight units; long for matching of the tails} 60 780 0 0 0.2 0.2 {}
+T {mirror input, four 5.4 um fingers; long for matching of the tails; the tails take 3.6 times its current, set on the extracted core, where the detector's pulses are three times longer than on the schematic} 60 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 740 0 0 {name=R5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 710 0 0 {name=l33 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 500 740 0 0 {name=l34 sig_type=std_logic lab=calb}
 C {lab_pin.sym} 540 770 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 740 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {holds the mirror off outside cal} 580 780 0 0 0.2 0.2 {}
-T {tails, one per side, each dumped between its pulses} 0 800 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 920 0 0 {name=T1 l=4u w=34u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 890 0 0 {name=l37 sig_type=std_logic lab=ta}
-C {lab_pin.sym} -20 920 0 0 {name=l38 sig_type=std_logic lab=rd}
-C {lab_pin.sym} 20 950 0 0 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 920 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {34 units: loop gain about 0.9 at tt; 136 um2 so the two tails match} 60 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 920 0 0 {name=T2 l=4u w=34u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 890 0 0 {name=l41 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 500 920 0 0 {name=l42 sig_type=std_logic lab=rd}
-C {lab_pin.sym} 540 950 0 0 {name=l43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 920 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {34 units, as above} 580 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 920 0 0 {name=C1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 920 0 0 {name=C1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 890 0 0 {name=l45 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 1020 920 0 0 {name=l46 sig_type=std_logic lab=rt}
 C {lab_pin.sym} 1060 950 0 0 {name=l47 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 1060 920 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {cascode at the replica tail voltage: keeps the large tail drain off the steering node} 1100 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1080 0 0 {name=C2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode at the replica tail voltage: keeps the large tail drain off the steering node; scaled with the current} 1100 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1080 0 0 {name=C2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1050 0 0 {name=l49 sig_type=std_logic lab=tn}
 C {lab_pin.sym} -20 1080 0 0 {name=l50 sig_type=std_logic lab=rt}
 C {lab_pin.sym} 20 1110 0 0 {name=l51 sig_type=std_logic lab=tb}
@@ -100,7 +90,7 @@ C {lab_pin.sym} 20 1230 0 0 {name=l53 sig_type=std_logic lab=bp}
 C {lab_pin.sym} -20 1260 0 0 {name=l54 sig_type=std_logic lab=up}
 C {lab_pin.sym} 20 1290 0 0 {name=l55 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 20 1260 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {discharges bp during up; small, so up rises fast} 60 1300 0 0 0.2 0.2 {}
+T {discharges bp during up; small, since its drain junction leaks into bp through the hold} 60 1300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1260 0 0 {name=W2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1230 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 1260 0 0 {name=l58 sig_type=std_logic lab=upb}
@@ -144,25 +134,25 @@ C {lab_pin.sym} 540 1610 0 0 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 1580 0 0 {name=l84 sig_type=std_logic lab=vss}
 T {dump drive} 580 1620 0 0 0.2 0.2 {}
 T {precharge, two switches in series; their gate is boosted above vdd while off} 0 1640 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1760 0 0 {name=P1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1760 0 0 {name=P1 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1790 0 0 {name=l85 sig_type=std_logic lab=pm}
 C {lab_pin.sym} -20 1760 0 0 {name=l86 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 20 1730 0 0 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1760 0 0 {name=l88 sig_type=std_logic lab=vdd}
-T {series pair restores 2 pF within the 5 precharge cycles} 60 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1760 0 0 {name=P2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {series pair: in the 5 precharge cycles the stores recover all but 3% of their drop at ss_cold} 60 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1760 0 0 {name=P2 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1790 0 0 {name=l89 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 500 1760 0 0 {name=l90 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 540 1730 0 0 {name=l91 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 540 1760 0 0 {name=l92 sig_type=std_logic lab=vdd}
 T {series pair} 580 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1760 0 0 {name=P3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1760 0 0 {name=P3 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1790 0 0 {name=l93 sig_type=std_logic lab=nm}
 C {lab_pin.sym} 1020 1760 0 0 {name=l94 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 1060 1730 0 0 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 1760 0 0 {name=l96 sig_type=std_logic lab=vdd}
 T {series pair} 1100 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=P4 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=P4 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1950 0 0 {name=l97 sig_type=std_logic lab=bn}
 C {lab_pin.sym} -20 1920 0 0 {name=l98 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 20 1890 0 0 {name=l99 sig_type=std_logic lab=nm}
@@ -197,10 +187,6 @@ C {sg13g2_pr/cap_cmim.sym} 520 2260 0 0 {name=CB model=cap_cmim w=3.6u l=3.6u m=
 C {lab_pin.sym} 520 2230 0 0 {name=l117 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 520 2290 0 0 {name=l118 sig_type=std_logic lab=kick}
 T {kick: with CL, lifts boost 0.26 V above vdd at ff_hot, 0.14 V at tt} 580 2300 0 0 0.2 0.2 {}
-C {capa.sym} 1040 2260 0 0 {name=CW3 m=1 value=2f}
-C {lab_pin.sym} 1040 2230 0 0 {name=l119 sig_type=std_logic lab=boost}
-C {lab_pin.sym} 1040 2290 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {estimated wire load} 1100 2300 0 0 0.2 0.2 {}
 T {off gates at vcm: an nmos at zero gate voltage leaks nanoamperes at ff_hot, and vcm keeps every pair within vdd} 0 2300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2420 0 0 {name=GD1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2450 0 0 {name=l121 sig_type=std_logic lab=guard}
@@ -303,3 +289,88 @@ C {sg13g2_pr/cap_cmim.sym} 1040 3400 0 0 {name=CF model=cap_cmim w=1.6u l=1.6u m
 C {lab_pin.sym} 1040 3370 0 0 {name=l402 sig_type=std_logic lab=lift}
 C {lab_pin.sym} 1040 3430 0 0 {name=l403 sig_type=std_logic lab=vss}
 T {damps the kick coupled into lift, which took the BU gate-source pair past 1.32 V} 1100 3440 0 0 0.2 0.2 {}
+T {tails, one per side, each dumped between its pulses; twelve 6.4 um units a side, cut to 1/2, 1/3 and 1/4 in the last three cancellation cycles} 0 3440 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3560 0 0 {name=T1 l=4u w=19.2u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3530 0 0 {name=l200 sig_type=std_logic lab=ta}
+C {lab_pin.sym} -20 3560 0 0 {name=l201 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 20 3590 0 0 {name=l202 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 3560 0 0 {name=l203 sig_type=std_logic lab=vss}
+T {three units, always on: the quarter share} 60 3600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3560 0 0 {name=T2 l=4u w=19.2u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 3530 0 0 {name=l204 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 500 3560 0 0 {name=l205 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 540 3590 0 0 {name=l206 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 3560 0 0 {name=l207 sig_type=std_logic lab=vss}
+T {as T1} 580 3600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3720 0 0 {name=T3 l=4u w=6.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3690 0 0 {name=l208 sig_type=std_logic lab=ta_third}
+C {lab_pin.sym} -20 3720 0 0 {name=l209 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 20 3750 0 0 {name=l210 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 3720 0 0 {name=l211 sig_type=std_logic lab=vss}
+T {one unit, on until cycle 10: with T1 the third} 60 3760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3720 0 0 {name=T4 l=4u w=6.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 3690 0 0 {name=l212 sig_type=std_logic lab=tb_third}
+C {lab_pin.sym} 500 3720 0 0 {name=l213 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 540 3750 0 0 {name=l214 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 3720 0 0 {name=l215 sig_type=std_logic lab=vss}
+T {as T3} 580 3760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3880 0 0 {name=T5 l=4u w=12.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3850 0 0 {name=l216 sig_type=std_logic lab=ta_half}
+C {lab_pin.sym} -20 3880 0 0 {name=l217 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 20 3910 0 0 {name=l218 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 3880 0 0 {name=l219 sig_type=std_logic lab=vss}
+T {two units, on until cycle 9: with T1 and T3 the half} 60 3920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3880 0 0 {name=T6 l=4u w=12.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 3850 0 0 {name=l220 sig_type=std_logic lab=tb_half}
+C {lab_pin.sym} 500 3880 0 0 {name=l221 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 540 3910 0 0 {name=l222 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 3880 0 0 {name=l223 sig_type=std_logic lab=vss}
+T {as T5} 580 3920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4040 0 0 {name=T7 l=4u w=38.4u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4010 0 0 {name=l224 sig_type=std_logic lab=ta_full}
+C {lab_pin.sym} -20 4040 0 0 {name=l225 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 20 4070 0 0 {name=l226 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 4040 0 0 {name=l227 sig_type=std_logic lab=vss}
+T {six units, on until cycle 8: 76.8 um a side in all for loop gain about 0.85 at tt; the split tails gave 9% less than one device of the same size} 60 4080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4040 0 0 {name=T8 l=4u w=38.4u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 4010 0 0 {name=l228 sig_type=std_logic lab=tb_full}
+C {lab_pin.sym} 500 4040 0 0 {name=l229 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 540 4070 0 0 {name=l230 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 4040 0 0 {name=l231 sig_type=std_logic lab=vss}
+T {as T7} 580 4080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 {name=E3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4170 0 0 {name=l232 sig_type=std_logic lab=ta}
+C {lab_pin.sym} -20 4200 0 0 {name=l233 sig_type=std_logic lab=pump_third}
+C {lab_pin.sym} 20 4230 0 0 {name=l234 sig_type=std_logic lab=ta_third}
+C {lab_pin.sym} 20 4200 0 0 {name=l235 sig_type=std_logic lab=vss}
+T {step switch, sized with its group} 60 4240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4200 0 0 {name=E4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 4170 0 0 {name=l236 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 500 4200 0 0 {name=l237 sig_type=std_logic lab=pump_third}
+C {lab_pin.sym} 540 4230 0 0 {name=l238 sig_type=std_logic lab=tb_third}
+C {lab_pin.sym} 540 4200 0 0 {name=l239 sig_type=std_logic lab=vss}
+T {as E3} 580 4240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4360 0 0 {name=E5 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4330 0 0 {name=l240 sig_type=std_logic lab=ta}
+C {lab_pin.sym} -20 4360 0 0 {name=l241 sig_type=std_logic lab=pump_half}
+C {lab_pin.sym} 20 4390 0 0 {name=l242 sig_type=std_logic lab=ta_half}
+C {lab_pin.sym} 20 4360 0 0 {name=l243 sig_type=std_logic lab=vss}
+T {step switch, twice E3} 60 4400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4360 0 0 {name=E6 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 4330 0 0 {name=l244 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 500 4360 0 0 {name=l245 sig_type=std_logic lab=pump_half}
+C {lab_pin.sym} 540 4390 0 0 {name=l246 sig_type=std_logic lab=tb_half}
+C {lab_pin.sym} 540 4360 0 0 {name=l247 sig_type=std_logic lab=vss}
+T {as E5} 580 4400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4520 0 0 {name=E7 l=0.13u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4490 0 0 {name=l248 sig_type=std_logic lab=ta}
+C {lab_pin.sym} -20 4520 0 0 {name=l249 sig_type=std_logic lab=pump_full}
+C {lab_pin.sym} 20 4550 0 0 {name=l250 sig_type=std_logic lab=ta_full}
+C {lab_pin.sym} 20 4520 0 0 {name=l251 sig_type=std_logic lab=vss}
+T {step switch, wide: the tails sit close to saturation} 60 4560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4520 0 0 {name=E8 l=0.13u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 4490 0 0 {name=l252 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 500 4520 0 0 {name=l253 sig_type=std_logic lab=pump_full}
+C {lab_pin.sym} 540 4550 0 0 {name=l254 sig_type=std_logic lab=tb_full}
+C {lab_pin.sym} 540 4520 0 0 {name=l255 sig_type=std_logic lab=vss}
+T {as E7} 580 4560 0 0 0.2 0.2 {}

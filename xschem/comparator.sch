@@ -92,42 +92,42 @@ C {lab_pin.sym} -20 1080 0 0 {name=l46 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 20 1110 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1080 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {input device} 60 1120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1080 0 0 {name=NL1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1080 0 0 {name=NL1 l=0.6u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1050 0 0 {name=l49 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 500 1080 0 0 {name=l50 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 540 1110 0 0 {name=l51 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 540 1080 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {latch nmos, outside the loop: longer for matching} 580 1120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1080 0 0 {name=NL2 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {latch nmos, outside the loop: 1.2 um2 halves its 7 mV threshold sigma, which set most of the latch's residual} 580 1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1080 0 0 {name=NL2 l=0.6u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1050 0 0 {name=l53 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1020 1080 0 0 {name=l54 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1060 1110 0 0 {name=l55 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1060 1080 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {latch nmos} 1100 1120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1240 0 0 {name=NB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {latch nmos, 1.2 um2} 1100 1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1240 0 0 {name=NB1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1210 0 0 {name=l57 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 1240 0 0 {name=l58 sig_type=std_logic lab=cal}
 C {lab_pin.sym} 20 1270 0 0 {name=l59 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 20 1240 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {shorts the latch nmos during cal} 60 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1240 0 0 {name=NB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {shorts the latch nmos during cal; twice as wide, so the latch nmos carries less of the cal current} 60 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1240 0 0 {name=NB2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1210 0 0 {name=l61 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 500 1240 0 0 {name=l62 sig_type=std_logic lab=cal}
 C {lab_pin.sym} 540 1270 0 0 {name=l63 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 540 1240 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {shorts the latch nmos during cal} 580 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1240 0 0 {name=PL1 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {shorts the latch nmos during cal, twice as wide} 580 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1240 0 0 {name=PL1 l=0.6u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1270 0 0 {name=l65 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1020 1240 0 0 {name=l66 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1060 1210 0 0 {name=l67 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1060 1240 0 0 {name=l68 sig_type=std_logic lab=vdd}
-T {latch pmos, outside the loop: longer for matching} 1100 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=PL2 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch pmos, outside the loop: 0.72 um2 for matching, same w/l} 1100 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=PL2 l=0.6u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 0 {name=l69 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 1400 0 0 {name=l70 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 20 1370 0 0 {name=l71 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 20 1400 0 0 {name=l72 sig_type=std_logic lab=vdd}
-T {latch pmos} 60 1440 0 0 0.2 0.2 {}
+T {latch pmos, 0.72 um2} 60 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1400 0 0 {name=PS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1430 0 0 {name=l73 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 500 1400 0 0 {name=l74 sig_type=std_logic lab=cal}
@@ -227,22 +227,6 @@ C {lab_pin.sym} 500 2580 0 0 {name=l134 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 540 2610 0 0 {name=l135 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 2580 0 0 {name=l136 sig_type=std_logic lab=vss}
 T {drives the controller's input buffer} 580 2620 0 0 0.2 0.2 {}
-C {capa.sym} 1040 2580 0 0 {name=CW1 m=1 value=1f}
-C {lab_pin.sym} 1040 2550 0 0 {name=l137 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 1040 2610 0 0 {name=l138 sig_type=std_logic lab=vss}
-T {estimated wire load} 1100 2620 0 0 0.2 0.2 {}
-C {capa.sym} 0 2740 0 0 {name=CW2 m=1 value=1f}
-C {lab_pin.sym} 0 2710 0 0 {name=l139 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 0 2770 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {estimated wire load} 60 2780 0 0 0.2 0.2 {}
-C {capa.sym} 520 2740 0 0 {name=CW3 m=1 value=2f}
-C {lab_pin.sym} 520 2710 0 0 {name=l141 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 520 2770 0 0 {name=l142 sig_type=std_logic lab=vss}
-T {estimated wire load, to the detector and latch} 580 2780 0 0 0.2 0.2 {}
-C {capa.sym} 1040 2740 0 0 {name=CW4 m=1 value=2f}
-C {lab_pin.sym} 1040 2710 0 0 {name=l143 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1040 2770 0 0 {name=l144 sig_type=std_logic lab=vss}
-T {estimated wire load, to the detector and latch} 1100 2780 0 0 0.2 0.2 {}
 T {first-stage stop: once decided, the tail is cut and the first stage reset until eval falls} 0 2820 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2940 0 0 {name=CI1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2970 0 0 {name=l145 sig_type=std_logic lab=calb}
@@ -294,18 +278,18 @@ C {lab_pin.sym} 20 3550 0 0 {name=l191 sig_type=std_logic lab=dp2}
 C {lab_pin.sym} 20 3580 0 0 {name=l192 sig_type=std_logic lab=vdd}
 T {minimum} 60 3620 0 0 0.2 0.2 {}
 T {delay, so the latch settles before the outputs reset} 0 3620 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3740 0 0 {name=DL1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3740 0 0 {name=DL1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3770 0 0 {name=l193 sig_type=std_logic lab=late1}
 C {lab_pin.sym} -20 3740 0 0 {name=l194 sig_type=std_logic lab=doneb}
 C {lab_pin.sym} 20 3710 0 0 {name=l195 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 3740 0 0 {name=l196 sig_type=std_logic lab=vdd}
-T {long: delay} 60 3780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 3740 0 0 {name=DL2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half length with CD1: same delay, less gate-drain charge} 60 3780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3740 0 0 {name=DL2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 3710 0 0 {name=l197 sig_type=std_logic lab=late1}
 C {lab_pin.sym} 500 3740 0 0 {name=l198 sig_type=std_logic lab=doneb}
 C {lab_pin.sym} 540 3770 0 0 {name=l199 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 3740 0 0 {name=l200 sig_type=std_logic lab=vss}
-T {long: delay} 580 3780 0 0 0.2 0.2 {}
+T {half length with CD1} 580 3780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 3740 0 0 {name=DL3 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 3770 0 0 {name=l201 sig_type=std_logic lab=late2}
 C {lab_pin.sym} 1020 3740 0 0 {name=l202 sig_type=std_logic lab=late1}
@@ -330,6 +314,10 @@ C {lab_pin.sym} 1020 3900 0 0 {name=l214 sig_type=std_logic lab=late2}
 C {lab_pin.sym} 1060 3930 0 0 {name=l215 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 3900 0 0 {name=l216 sig_type=std_logic lab=vss}
 T {long: delay} 1100 3940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 3580 0 0 {name=CD1 model=cap_cmim w=1.5u l=1.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 3550 0 0 {name=l273 sig_type=std_logic lab=late1}
+C {lab_pin.sym} 1040 3610 0 0 {name=l274 sig_type=std_logic lab=vss}
+T {late1 load, 3.6 fF: doneb falls in 0.1 ns when the latch regenerates or cal falls, and with only the next gates on late1 the gate-drain charge of DL1 and DL2 kicked it to -0.4 V} 1100 3620 0 0 0.2 0.2 {}
 T {stop latch, cleared while eval is low} 0 3940 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4060 0 0 {name=SA1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4090 0 0 {name=l217 sig_type=std_logic lab=sa}

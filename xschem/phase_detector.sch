@@ -12,54 +12,54 @@ C {opin.sym} -400 -140 0 0 {name=p5 lab=dn}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=vss}
 T {input nands, enabled by cal} 0 120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=A1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=A1 l=0.39u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l1 sig_type=std_logic lab=a}
 C {lab_pin.sym} -20 240 0 0 {name=l2 sig_type=std_logic lab=ina}
 C {lab_pin.sym} 20 210 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 240 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {minimum} 60 280 0 0 0.2 0.2 {}
+T {large for matching: its threshold against the slow input edge sets the residual} 60 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 240 0 0 {name=A2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 270 0 0 {name=l5 sig_type=std_logic lab=a}
 C {lab_pin.sym} 500 240 0 0 {name=l6 sig_type=std_logic lab=cal}
 C {lab_pin.sym} 540 210 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 240 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {minimum} 580 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 240 0 0 {name=A3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 240 0 0 {name=A3 l=0.39u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 210 0 0 {name=l9 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1020 240 0 0 {name=l10 sig_type=std_logic lab=ina}
 C {lab_pin.sym} 1060 270 0 0 {name=l11 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 1060 240 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {stacked, twice the width} 1100 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=A4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {large for matching, as A1} 1100 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=A4 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l13 sig_type=std_logic lab=a1}
 C {lab_pin.sym} -20 400 0 0 {name=l14 sig_type=std_logic lab=cal}
 C {lab_pin.sym} 20 430 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {stacked} 60 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=B1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak on purpose: a fast fall of a and b as cal rises kicks hold below ground} 60 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=B1 l=0.39u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 430 0 0 {name=l17 sig_type=std_logic lab=b}
 C {lab_pin.sym} 500 400 0 0 {name=l18 sig_type=std_logic lab=inb}
 C {lab_pin.sym} 540 370 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 400 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {minimum} 580 440 0 0 0.2 0.2 {}
+T {matches A1} 580 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 400 0 0 {name=B2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 430 0 0 {name=l21 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1020 400 0 0 {name=l22 sig_type=std_logic lab=cal}
 C {lab_pin.sym} 1060 370 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 400 0 0 {name=l24 sig_type=std_logic lab=vdd}
 T {minimum} 1100 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=B3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=B3 l=0.39u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 0 {name=l25 sig_type=std_logic lab=b}
 C {lab_pin.sym} -20 560 0 0 {name=l26 sig_type=std_logic lab=inb}
 C {lab_pin.sym} 20 590 0 0 {name=l27 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 20 560 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {stacked, twice the width} 60 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 560 0 0 {name=B4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matches A3} 60 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 560 0 0 {name=B4 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 530 0 0 {name=l29 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 500 560 0 0 {name=l30 sig_type=std_logic lab=cal}
 C {lab_pin.sym} 540 590 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 560 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {stacked} 580 600 0 0 0.2 0.2 {}
+T {weak, as A4} 580 600 0 0 0.2 0.2 {}
 T {storage node, falls only when both a and b are high; two mirrored stacks so neither input order is favoured} 0 620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 740 0 0 {name=S1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l33 sig_type=std_logic lab=s1}
@@ -109,6 +109,31 @@ C {lab_pin.sym} 500 1060 0 0 {name=l62 sig_type=std_logic lab=a}
 C {lab_pin.sym} 540 1090 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 1060 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {mirrored stack} 580 1100 0 0 0.2 0.2 {}
+T {inner nodes follow hold, so none floats beyond the 1.6 V rating} 1560 620 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 740 0 0 {name=S9 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 710 0 0 {name=l133 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1540 740 0 0 {name=l134 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1580 770 0 0 {name=l135 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1580 740 0 0 {name=l136 sig_type=std_logic lab=vss}
+T {ties s1 to hold while S1 is off} 1620 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 900 0 0 {name=S10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 870 0 0 {name=l137 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 1540 900 0 0 {name=l138 sig_type=std_logic lab=b}
+C {lab_pin.sym} 1580 930 0 0 {name=l139 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1580 900 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {mirrored, ties s3 while S5 is off} 1620 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1060 0 0 {name=S11 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1090 0 0 {name=l141 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1540 1060 0 0 {name=l142 sig_type=std_logic lab=b}
+C {lab_pin.sym} 1580 1030 0 0 {name=l143 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1580 1060 0 0 {name=l144 sig_type=std_logic lab=vdd}
+T {ties s2 to hold while S4 is off} 1620 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1220 0 0 {name=S12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1250 0 0 {name=l145 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 1540 1220 0 0 {name=l146 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1580 1190 0 0 {name=l147 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1580 1220 0 0 {name=l148 sig_type=std_logic lab=vdd}
+T {mirrored, ties s4 while S8 is off} 1620 1260 0 0 0.2 0.2 {}
 T {sharpening buffer, so the and gates see a fast edge on s} 0 1120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1240 0 0 {name=K1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l65 sig_type=std_logic lab=k}
@@ -207,11 +232,3 @@ C {lab_pin.sym} 1020 2060 0 0 {name=l126 sig_type=std_logic lab=d}
 C {lab_pin.sym} 1060 2090 0 0 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 2060 0 0 {name=l128 sig_type=std_logic lab=vss}
 T {fast edges} 1100 2100 0 0 0.2 0.2 {}
-C {capa.sym} 0 2220 0 0 {name=CW1 m=1 value=2f}
-C {lab_pin.sym} 0 2190 0 0 {name=l129 sig_type=std_logic lab=up}
-C {lab_pin.sym} 0 2250 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {estimated wire load} 60 2260 0 0 0.2 0.2 {}
-C {capa.sym} 520 2220 0 0 {name=CW2 m=1 value=2f}
-C {lab_pin.sym} 520 2190 0 0 {name=l131 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 520 2250 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {estimated wire load} 580 2260 0 0 0.2 0.2 {}

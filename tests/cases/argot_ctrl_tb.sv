@@ -17,13 +17,14 @@ module argot_ctrl_tb;
   logic tm_raw = 1'b0;
   logic tm_short = 1'b0;
   logic dec = 1'b0;
-  wire sample, track, comp_en, cal, pre, done, raw, raw_valid;
+  wire sample, track, comp_en, cal, pre, pump_full, pump_half, pump_third, done, raw, raw_valid;
   wire [9:0] dac_p, dac_n, dout;
 
   argot_ctrl dut (
     .clk(clk), .rst_n(rst_n), .tm_raw(tm_raw), .tm_short(tm_short), .dec(dec),
     .sample(sample), .track(track), .dac_p(dac_p), .dac_n(dac_n),
-    .comp_en(comp_en), .cal(cal), .pre(pre), .dout(dout), .done(done),
+    .comp_en(comp_en), .cal(cal), .pre(pre), .pump_full(pump_full),
+    .pump_half(pump_half), .pump_third(pump_third), .dout(dout), .done(done),
     .raw(raw), .raw_valid(raw_valid)
   );
 
@@ -47,30 +48,34 @@ module argot_ctrl_tb;
     return index % REFRESH_PERIOD == 0;
   endfunction
 
-  // {sample, track, dac_p, dac_n, comp_en, cal, pre, dout, done, raw, raw_valid}
-  function automatic logic [37:0] reset_outputs();
-    return {1'b0, 1'b1, 10'd0, 10'd0, 1'b0, 1'b0, 1'b1, 10'd0, 1'b0, 1'b0, 1'b0};
+  // {sample, track, dac_p, dac_n, comp_en, cal, pre, pump_full, pump_half, pump_third, dout,
+  // done, raw, raw_valid}
+  function automatic logic [40:0] reset_outputs();
+    return {1'b0, 1'b1, 10'd0, 10'd0, 1'b0, 1'b0, 1'b1, 3'b111, 10'd0, 1'b0, 1'b0, 1'b0};
   endfunction
 
-  function automatic logic [37:0] expected(input logic after_fall);
+  function automatic logic [40:0] expected(input logic after_fall);
     logic refresh;
     logic track_high;
     if (in_reset || start_edges < START_EDGES) return reset_outputs();
     refresh = refresh_frame(frame);
     if (refresh) begin
+      // the pump steps to 1/2, 1/3 and 1/4 in cycles 8, 9 and 10
       return {1'b0, 1'b1, 10'd0, 10'd0, cycle >= 5 && cycle <= 10,
-              cycle >= 5 && cycle <= 10, cycle <= 4, result, result_new, 2'b00};
+              cycle >= 5 && cycle <= 10, cycle <= 4, cycle < 8 || cycle > 10,
+              cycle < 9 || cycle > 10, cycle != 10, result, result_new, 2'b00};
     end
     // the top plates open at the falling edge in cycle 1
     track_high = cycle == 0 || (cycle == 1 && !after_fall);
-    return {cycle <= 1, track_high, register, ~register, cycle >= 2, 1'b0, 1'b0,
+    return {cycle <= 1, track_high, register, ~register, cycle >= 2, 1'b0, 1'b0, 3'b111,
             result, result_new, 2'b00};
   endfunction
 
   task automatic check(input string moment, input logic after_fall);
-    logic [37:0] actual;
-    logic [37:0] want;
-    actual = {sample, track, dac_p, dac_n, comp_en, cal, pre, dout, done, raw, raw_valid};
+    logic [40:0] actual;
+    logic [40:0] want;
+    actual = {sample, track, dac_p, dac_n, comp_en, cal, pre, pump_full, pump_half, pump_third,
+              dout, done, raw, raw_valid};
     want = expected(after_fall);
     checks = checks + 1;
     if (in_reset && ^actual === 1'bx) reset_unknown = reset_unknown + 1;

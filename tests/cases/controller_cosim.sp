@@ -24,7 +24,7 @@ bdec dec 0 v = time < 2.3u ? {vdd} : time < 3.42u ? v(toggle) : v(pattern)
 xctrl clk rst_n tm tm dec sample track
 + p9 p8 p7 p6 p5 p4 p3 p2 p1 p0
 + n9 n8 n7 n6 n5 n4 n3 n2 n1 n0
-+ comp_en cal pre d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
++ comp_en cal pre pump_full pump_half pump_third d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + done raw raw_valid vdd vss controller
 
 * codes as voltages, bench only
@@ -37,7 +37,7 @@ bdac_n dac_n_code 0 v = (512*v(n9)+256*v(n8)+128*v(n7)+64*v(n6)+32*v(n5)
 
 .control
 set num_threads=1
-save done sample track pre cal comp_en raw raw_valid
+save done sample track pre cal comp_en raw raw_valid pump_full pump_half pump_third
 + dout_code dac_p_code dac_n_code
 tran 50p 6.5u
 * port record for the power estimate, written to the working folder
@@ -59,6 +59,13 @@ print done_count_all
 meas tran pre_fall when v(pre)=0.6 fall=1
 meas tran cal_rise when v(cal)=0.6 rise=1
 meas tran cal_fall when v(cal)=0.6 fall=1
+meas tran full_fall when v(pump_full)=0.6 fall=1
+meas tran full_rise when v(pump_full)=0.6 rise=1 td=1u
+meas tran half_fall when v(pump_half)=0.6 fall=1
+meas tran half_rise when v(pump_half)=0.6 rise=1 td=1u
+meas tran third_fall when v(pump_third)=0.6 fall=1
+meas tran third_rise when v(pump_third)=0.6 rise=1 td=1u
+meas tran reset_full find v(pump_full) at=100n
 meas tran comp_en_rise when v(comp_en)=0.6 rise=1
 meas tran comp_en_fall when v(comp_en)=0.6 fall=1
 meas tran comp_en_second when v(comp_en)=0.6 rise=2

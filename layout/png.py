@@ -1,0 +1,10 @@
+import sys
+
+import klayout.lay as lay
+
+# usage: python3 layout/png.py LAYOUT.gds IMAGE.png WIDTH HEIGHT
+view = lay.LayoutView()
+view.load_layout(sys.argv[1], True)
+view.max_hier()
+view.zoom_fit()
+view.save_image(sys.argv[2], int(sys.argv[3]), int(sys.argv[4]))

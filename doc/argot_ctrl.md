@@ -10,6 +10,17 @@ argot_ctrl is the SAR controller of ARGOT: a frame sequencer of 12 CLK cycles, t
 | 1 | sample; track falls at the falling CLK edge | pre, track |
 | 2 to 11 | comp_en; bit 11 minus the cycle under trial | 2 to 4: pre, track; 5 to 10: cal, comp_en, track; 11: track only |
 
+In a refresh frame the pump lines step the pump current down in the last three cancellation cycles, so that less comparator noise is frozen into the bodies. Each line is high where its units conduct.
+
+| Cycle of a refresh frame | pump_full | pump_half | pump_third | Pump current |
+|---|---|---|---|---|
+| 0 to 7, 11 | 1 | 1 | 1 | full |
+| 8 | 0 | 1 | 1 | 1/2 |
+| 9 | 0 | 0 | 1 | 1/3 |
+| 10 | 0 | 0 | 0 | 1/4 |
+
+In a conversion frame all three are high; the pump runs only while cal is high.
+
 At the rising edge that starts a bit cycle the bit under trial is set in dac_p and cleared in dac_n, and the previous decision is registered (dec = 1 keeps the bit). The LSB decision is registered at the rising edge after cycle 11, together with dout and done, so done is high in cycle 0 of the next frame, also where that frame is a refresh frame. In a conversion frame dac_n is the complement of dac_p; in a refresh frame both are 0. The first frame after reset is a refresh frame, and then every 200th frame.
 
 ## Registers
@@ -21,6 +32,7 @@ At the rising edge that starts a bit cycle the bit under trial is set in dac_p a
 | frames_left, convert | 8, 1 | frame gate | 0, 0 |
 | code | 3, 3, 4 | upper, middle and lower gates | 0 |
 | sample, track_rise, pre, cal, comp_en, done | 6 | phase gate | 0, 1, 1, 0, 0, 0 |
+| pump_full, pump_half, pump_third | 3 | phase gate | 1, 1, 1 |
 | dout | 10 | frame gate | 0 |
 | track_fall | 1 | falling | 1 |
 
@@ -33,7 +45,7 @@ Each gate is the kit's sg13g2_lgcp_1 (a latch open while CLK is low, and an AND)
 | Gate | Passes the rising edge into | Registers |
 |---|---|---|
 | frame | cycle 0, not in reset | frames_left, convert, dout |
-| phase | cycles 0, 1, 2, 5 and 11, and every edge while the synchronised reset is low | sample, track_rise, pre, cal, comp_en, done, reset_release |
+| phase | cycles 0, 1, 2, 5 and 11; cycles 8 to 10 of a refresh frame; every edge while the synchronised reset is low | sample, track_rise, pre, cal, comp_en, done, pump lines, reset_release |
 | upper | cycles 0 and 2 to 5; cycle 1 of a refresh frame | code[9:7] |
 | middle | cycles 0 and 5 to 8; cycle 1 of a refresh frame | code[6:4] |
 | lower | cycles 0 and 8 to 11; cycle 1 of a refresh frame | code[3:0] |
@@ -48,7 +60,7 @@ The frame and code gates stay closed in reset, so their registers reset to 0, wh
 |---|---|
 | inputs[4:0] | dec, tm_short, tm_raw, rst_n, clk |
 | digital_outputs[12:0] | dout9 to dout0, done, raw, raw_valid |
-| analog_outputs[24:0] | sample, track, dac_p9 to dac_p0, dac_n9 to dac_n0, comp_en, cal, pre |
+| analog_outputs[27:0] | sample, track, dac_p9 to dac_p0, dac_n9 to dac_n0, comp_en, cal, pre, pump_full, pump_half, pump_third |
 
 | Element | Delay |
 |---|---|
@@ -85,7 +97,7 @@ OpenSTA on the synthesised netlist before placement, 12 MHz, 5% derate, propagat
 | slow, 1.08 V, 125 C | 11.0 ns | 0.22 ns |
 | fast, 1.32 V, -40 C | 11.4 ns | 0.09 ns |
 
-The setup slack is that of dec; every gate's enable is timed, with over 80 ns of setup slack. Routing, the clock tree and the stock flow's own corners are not run yet. The stock flow's platform lists sg13g2_lgcp_1 among its cells not to use, but its synthesis script passes that list only to abc and dfflibmap, which leave instantiated cells alone; this is read from the script, not run. The flow must read the RTL with ARGOT_STDCELL in VERILOG_DEFINES.
+The setup slack is that of dec; every gate's enable is timed, with over 80 ns of setup slack. Routing, the clock tree and the stock flow's own corners are not run yet. The stock flow's platform lists sg13g2_lgcp_1 among its cells not to use, and its scripts apply that list at every step: to abc and dfflibmap in synthesis, and as set_dont_use in global placement, resizing, clock-tree synthesis and global routing. Each of these steps leaves an instantiated cell in place and only keeps it from being chosen for a new or resized instance; this is read from the scripts, not run. The flow must read the RTL with ARGOT_STDCELL in VERILOG_DEFINES.
 
 ## Verification
 

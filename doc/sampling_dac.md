@@ -24,7 +24,7 @@ All transistors are sg13_lv with L = 0.13 um. Switch widths in the cdac scale wi
 | pass_gate release | PMOS 1 um on pull | overrides MFOLLOW at the end of track |
 | release delay | cap_cmim 6 x 6 um, about 60 fF estimated, on delay2, charged by a 0.3/2 um PMOS | keeps boot_bottom grounded 7 to 11 ns after the gate line has risen, so the bottom plates are near VDD less a threshold before the boost |
 
-The reference switches of a group connect only when the other reference switch of the group is off and the side's enable is high. The enable is NOR(sample, sample_late), with sample_late delayed by four inverters, computed once for the side; it falls one gate after sample rises and rises well after the gate line has fallen. Each group has 19 transistors (25 before):
+The reference switches of a group connect only when the other reference switch of the group is off and the side's enable is high. The enable is NOR(sample, sample_late), with sample_late delayed by four inverters, computed once for the side; it falls one gate after sample rises and rises only after the gate line has fallen. The second inverter of the chain drives a 6 x 6 um cap_cmim (about 55 fF), which holds the enable low until the gate discharge has ended at ff_hot (see the note on the gate line's release). Each group has 19 transistors (25 before):
 
 | Stage | Function | Transistors |
 |---|---|---|
@@ -49,40 +49,38 @@ The bench drives vin, the references and VCM through 50 ohm, tracks for two cycl
 
 The bench also prints max_stress_v, the largest gate-source, gate-drain or drain-source voltage of any device of the sample switch or the cdac side over the whole run, and lists every device's own figure with its body-junction reverse and forward voltages. Gate at first reference is the gate line when the first VREFN switch of the code closes.
 
-Every figure below comes from bench dac on the schematic netlists of sample_switch and cdac, run as `signoff sim signoff/argot.toml dac --corner C --at vin=0.2,0.6,1.0` for each corner (tt 1.2 V 27 C, ss_cold 1.08 V -40 C, ff_hot 1.32 V 105 C). The last two columns give the gate line when the first VREFN switch and the MSB VREFP switch of the code close.
+Every figure below comes from bench dac on the schematic netlists of sample_switch and cdac, run as `signoff sim signoff/argot.toml dac --corner tt,ss_cold,ff_hot --samples 0 --at vin=0.2,0.6,1.0` at commit 1b47048 (tt 1.2 V 27 C, ss_cold 1.08 V -40 C, ff_hot 1.32 V 105 C). The last two columns give the gate line when the first VREFN switch and the MSB VREFP switch of the code close.
 
 | Corner | vin | Top plate | Settling error | Static error | Gate above vin | Gate at VREFN | Gate at VREFP |
 |---|---|---|---|---|---|---|---|
-| tt | 0.2 V | 0.889 V | 0.078 | 1.29 | 1.103 V | 0.010 V | 0.109 V |
-| tt | 0.6 V | 0.496 V | 0.042 | 0.38 | 1.064 V | 0.007 V | 0.122 V |
-| tt | 1.0 V | 0.103 V | 0.005 | 0.42 | 1.025 V | 0.004 V | 0.140 V |
-| ss_cold | 0.2 V | 0.890 V | 0.072 | 2.52 | 0.993 V | 0.006 V | 0.023 V |
-| ss_cold | 0.6 V | 0.496 V | 0.041 | 0.77 | 0.957 V | 0.003 V | 0.026 V |
-| ss_cold | 1.0 V | 0.103 V | 0.009 | 0.81 | 0.921 V | 0.001 V | 0.032 V |
-| ff_hot | 0.2 V | 0.888 V | 0.087 | 0.15 | 1.206 V | 0.048 V | 0.393 V |
-| ff_hot | 0.6 V | 0.495 V | 0.041 | 0.08 | 1.163 V | 0.047 V | 0.426 V |
-| ff_hot | 1.0 V | 0.103 V | 0.133 | 0.20 | 1.120 V | 0.046 V | 0.459 V |
+| tt | 0.2 V | 0.889 V | 0.078 | 1.29 | 1.103 V | 0.007 V | 0.000 V |
+| tt | 0.6 V | 0.496 V | 0.042 | 0.38 | 1.064 V | 0.004 V | 0.000 V |
+| tt | 1.0 V | 0.103 V | 0.005 | 0.42 | 1.025 V | 0.001 V | 0.000 V |
+| ss_cold | 0.2 V | 0.890 V | 0.072 | 2.52 | 0.993 V | 0.006 V | 0.000 V |
+| ss_cold | 0.6 V | 0.496 V | 0.041 | 0.77 | 0.957 V | 0.002 V | 0.000 V |
+| ss_cold | 1.0 V | 0.103 V | 0.009 | 0.81 | 0.921 V | 0.000 V | 0.000 V |
+| ff_hot | 0.2 V | 0.888 V | 0.087 | 0.15 | 1.206 V | 0.011 V | 0.011 V |
+| ff_hot | 0.6 V | 0.495 V | 0.041 | 0.08 | 1.163 V | 0.007 V | 0.012 V |
+| ff_hot | 1.0 V | 0.103 V | 0.133 | 0.20 | 1.120 V | 0.002 V | 0.013 V |
 
 The settling errors below 0.1 LSB are within the simulator's tolerance: reltol 1e-4 allows 50 to 90 uV on the top plate, and the same runs without the bench's 1 Tohm shunt gave 0.005 to 0.008 LSB at tt. At ff_hot with vin at 1.0 V the settling error is the top plate's drift through the leakage of the two off top switches over 400 ns.
 
-Terminal-pair stress from the same runs, against the 1.32 V maximum of the lv devices:
+Terminal-pair stress from the same runs, against the kit's 1.6 V limit for every terminal pair of the lv devices:
 
 | Corner | vin | Sample switch, largest pair | cdac, largest pair | max_stress_v |
 |---|---|---|---|---|
-| tt | 0.2 V | 1.291 V (MPHOLDLATE) | 1.277 V (MPLATE) | 1.292 V |
-| tt | 0.6 V | 1.294 V (MPHOLDLATE) | 1.277 V (MPLATE) | 1.294 V |
-| tt | 1.0 V | 1.297 V (MINPUT) | 1.277 V (MPLATE) | 1.297 V |
-| ss_cold | 0.2 V | 1.203 V (MPHOLDLATE) | 1.270 V (MPPREADYA512) | 1.270 V |
-| ss_cold | 0.6 V | 1.206 V (MPHOLDLATE) | 1.270 V (MPPREADYA512) | 1.270 V |
+| tt | 0.2 V | 1.292 V (MPHOLDLATE) | 1.269 V (MPPGATEB256) | 1.292 V |
+| tt | 0.6 V | 1.295 V (MPHOLDLATE) | 1.269 V (MPPGATEB256) | 1.295 V |
+| tt | 1.0 V | 1.297 V (MINPUT) | 1.269 V (MPPGATEB256) | 1.297 V |
+| ss_cold | 0.2 V | 1.203 V (MPHOLDLATE) | 1.273 V (MPPREADYA512) | 1.273 V |
+| ss_cold | 0.6 V | 1.207 V (MPHOLDLATE) | 1.273 V (MPPREADYA512) | 1.273 V |
 | ss_cold | 1.0 V | 1.206 V (MPHOLDLATE) | 1.303 V (MVREFN128) | 1.303 V |
-| ff_hot | 0.2 V | 1.393 V (MNDELAY2) | 1.417 V (MHEAD) | 1.417 V |
-| ff_hot | 0.6 V | 1.394 V (MNDELAY2) | 1.417 V (MHEAD) | 1.417 V |
-| ff_hot | 1.0 V | 1.394 V (MNDELAY2) | 1.418 V (MHEAD) | 1.418 V |
+| ff_hot | 0.2 V | 1.392 V (MNDELAY2) | 1.416 V (MHEAD) | 1.416 V |
+| ff_hot | 0.6 V | 1.393 V (MNDELAY2) | 1.416 V (MHEAD) | 1.416 V |
+| ff_hot | 1.0 V | 1.393 V (MPHOLDLATE) | 1.416 V (MHEAD) | 1.416 V |
 
-Both sides stay within 1.32 V at tt and ss_cold. At ff_hot VDD itself is 1.32 V: the sample switch's inverters overshoot it by up to 74 mV at their edges, and the header node of the ngate drivers is kicked about 0.1 V below ground when enable_bar rises. Both stay open on the pending list. The largest reverse junction voltage is on the gate line's n+ drain (MCASCODE), 2.03 V at tt and 2.12 V at ff_hot with vin at 1.0 V. The largest forward junction voltage is 0.24 V, at tt with vin at 1.0 V, on the boot pass device.
+At ff_hot VDD itself is 1.32 V: the sample switch's inverters overshoot it by up to 73 mV at their edges, and the header node of the ngate drivers is kicked about 0.1 V below ground when enable_bar rises; both stay within the 1.6 V limit. The largest reverse junction voltage is on the gate line's n+ drain (MCASCODE), 2.03 V at tt and 2.12 V at ff_hot with vin at 1.0 V. The largest forward junction voltage is 0.24 V, at tt with vin at 1.0 V, on the boot pass device.
 
-At ff_hot the gate line is still at 0.39 to 0.46 V when the MSB VREFP switch closes, against 0.11 to 0.14 V at tt: the enable rises before the gate discharge has finished. The VIN switches stay off for vin at 0.6 and 1.0 V, and conduct weakly for a few nanoseconds with vin at 0.2 V; the static error at ff_hot shows no effect. It is not fixed yet.
-
-With vin at 0.2 V, code 768 takes the top plate to 0.89 V, beyond the -0.1 to 0.7 V that conversion reaches. The static error grows with the top-plate step in every run, so it is set by the top-plate load estimate, and more so at ss_cold with the cap_cmim worst case. A run at tt takes about 1.2 minutes on one thread.
+With vin at 0.2 V, code 768 takes the top plate to 0.89 V, beyond the -0.1 to 0.7 V that conversion reaches. The static error grows with the top-plate step in every run, so it is set by the top-plate load estimate, and more so at ss_cold with the cap_cmim worst case. A run at tt took about 2 minutes on one thread, beside other runs on the machine.
 
 From a charge model of a whole conversion, the references deliver about 5.5 pJ per conversion for both sides with ideal capacitors. The simulated code step drew 9% more than that model, so about 6 uW at 1 MS/s is expected, below the 7 to 12 uW target. That figure is from the first sample switch and has not been taken again with the present one.

@@ -5,3 +5,13 @@ A d_cosim device makes ngspice drop the truncation tolerance trtol from 7 to 1 f
 The same deck cut at 6 us passed 5.18 us with trtol 1 (8.1 minutes) and with trtol 2 (6.8 minutes). The bench keeps ngspice's own choice of 1, since one pass at 2 shows too little to rely on.
 
 Trtol 7 also cost accuracy. In the second mismatch sample, points 3 and 4 came out 12 LSB high (241 for 229 and 304 for 292), each from a wrong decision at bit 4 with 11 LSB of residue. The same sample cut at 5.4 us with trtol 1 gave 229 for point 3, and its bodies held within 20 uV from the end of the refresh frame to 5.4 us.
+
+The bench now sets xtrtol to 3. Five full converter runs on the extracted core (commits b8b1750 and 76463fb, the same circuit) were made with trtol 3 and with ngspice's default of 1: tt with no mismatch, tt mismatch samples 1 and 2, ss_cold and ff_hot. Each pair gave the same 16 codes, and power within 0.11%:
+
+| Run | Codes, both tolerances | Power, trtol 1 | Power, trtol 3 |
+|---|---|---|---|
+| ss_cold | 40 103 166 229 292 355 418 481 543 606 669 732 795 858 921 984 | 35.190 uW | 35.159 uW |
+| ff_hot | 41 103 167 229 292 355 418 481 543 606 669 732 795 858 920 983 | 46.843 uW | 46.806 uW |
+| tt, samples 0 to 2 | alike in each run | 37.465 uW at sample 0 | 37.425 uW at sample 0 |
+
+The wall times of the two sets are no measure of the saving, since the machine's load differed: the ss_cold and ff_hot runs with trtol 3 took 29 minutes together, and with trtol 1 45 and 39 minutes beside six other runs. On a 6 us cut of the deck, measured for the design review, trtol 3 used 27 to 30% less CPU.
