@@ -55,7 +55,7 @@ reason for none, and the test or run that covers it. A row whose test belongs to
      - The replica copies the whole first-stage branch, and each block's shortest bench runs once
        at the crossings. With 4.8 pF stores the extracted core's loop gain is 1.11 at ss, 1.32 V,
        -40 C and 0.77 at ff, 1.08 V, 105 C.
-     - `make crossings` at commit c9ea29a, outside CI (README, Crossings)
+     - `make crossings` commands at commit 90d240e, outside CI (README, Crossings)
    * - 6
      - Releasing TM_RAW mid-run converts with the raw offset for up to 199 frames, TM_SHORT in a
        cancellation cycle enables the latch while the pump runs, and a mid-frame release raises
@@ -121,7 +121,8 @@ reason for none, and the test or run that covers it. A row whose test belongs to
      - Partly fixed. The detector's input devices are 1.6 um by 0.39 um, 11 times the first cut's
        gate area, and the latch devices four times their area. On the schematic at ff_hot over 30
        samples the static residual is 0.24 mV rms and 0.47 mV worst, against targets of 0.2 and
-       0.45 mV (signoff sim of commit cc86398). On the extracted core, with the comparator's
+       0.45 mV (signoff sim of an earlier working state,
+       whose commit was lost when its machine was shut down). On the extracted core, with the comparator's
        mirrored nets routed to couple alike, it is 0.21 mV rms and 0.49 mV worst at ff_hot, and
        0.02 to 0.04 mV with no mismatch.
      - residual_offset row, 30 samples at every corner on the extracted core (clean-clone CI run
@@ -159,7 +160,7 @@ reason for none, and the test or run that covers it. A row whose test belongs to
        hold (clean-clone CI run of commit 0140e38). At the crossing ss, 1.32 V, -40 C three stacked-gate nodes of the comparator
        reach 1.60 to 1.64 V on the schematic and 1.51 V on the extracted core.
      - stress_cancellation and stress_hold rows of the project's configuration; the crossing by
-       `make crossings` at commit c9ea29a, outside CI
+       `make crossings` commands at commit 90d240e, outside CI
    * - 17
      - The oc bench's gain 1 - dt2/dt1 assumes settling at zero delay, and the noise bench's
        first-stage gain came from a 1 mV probe that a sample's offset swamps.

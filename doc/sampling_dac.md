@@ -49,7 +49,7 @@ The bench drives vin, the references and VCM through 50 ohm, tracks for two cycl
 
 The bench also prints max_stress_v, the largest gate-source, gate-drain or drain-source voltage of any device of the sample switch or the cdac side over the whole run, and lists every device's own figure with its body-junction reverse and forward voltages. Gate at first reference is the gate line when the first VREFN switch of the code closes.
 
-Every figure below comes from bench dac on the schematic netlists of sample_switch and cdac, run as `signoff sim signoff/argot.toml dac --corner tt,ss_cold,ff_hot --samples 0 --at vin=0.2,0.6,1.0` at commit 1b47048 (tt 1.2 V 27 C, ss_cold 1.08 V -40 C, ff_hot 1.32 V 105 C). The last two columns give the gate line when the first VREFN switch and the MSB VREFP switch of the code close.
+Every figure below comes from bench dac on the schematic netlists of sample_switch and cdac, run as `signoff sim signoff/argot.toml dac --corner tt,ss_cold,ff_hot --samples 0 --at vin=0.2,0.6,1.0` at commit 90d240e (tt 1.2 V 27 C, ss_cold 1.08 V -40 C, ff_hot 1.32 V 105 C). The last two columns give the gate line when the first VREFN switch and the MSB VREFP switch of the code close.
 
 | Corner | vin | Top plate | Settling error | Static error | Gate above vin | Gate at VREFN | Gate at VREFP |
 |---|---|---|---|---|---|---|---|

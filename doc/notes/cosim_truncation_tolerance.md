@@ -6,7 +6,7 @@ The same deck cut at 6 us passed 5.18 us with trtol 1 (8.1 minutes) and with trt
 
 Trtol 7 also cost accuracy. In the second mismatch sample, points 3 and 4 came out 12 LSB high (241 for 229 and 304 for 292), each from a wrong decision at bit 4 with 11 LSB of residue. The same sample cut at 5.4 us with trtol 1 gave 229 for point 3, and its bodies held within 20 uV from the end of the refresh frame to 5.4 us.
 
-The bench now sets xtrtol to 3. Five full converter runs on the extracted core (commits b8b1750 and 76463fb, the same circuit) were made with trtol 3 and with ngspice's default of 1: tt with no mismatch, tt mismatch samples 1 and 2, ss_cold and ff_hot. Each pair gave the same 16 codes, and power within 0.11%:
+The bench now sets xtrtol to 3. Five full converter runs on the extracted core (two earlier working states with the same circuit, whose commits were lost when their machine was shut down) were made with trtol 3 and with ngspice's default of 1: tt with no mismatch, tt mismatch samples 1 and 2, ss_cold and ff_hot. Each pair gave the same 16 codes, and power within 0.11%:
 
 | Run | Codes, both tolerances | Power, trtol 1 | Power, trtol 3 |
 |---|---|---|---|

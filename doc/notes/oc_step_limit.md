@@ -2,7 +2,7 @@
 
 The oc bench ran its six-cycle frame and its two gain runs with ngspice's default step limit, the 0.1 ns print step, so a run of the extracted core took 213 s at tt and about 3.5 minutes a sample at ff_hot. Its 96 runs were most of the 71 minutes of CI.
 
-Between edges nothing in the core moves faster than the leakage into the bodies, and through each edge the truncation error sets the step. The three transients now allow steps of up to 0.5 ns. The same design (commit 7e37d72, extracted core) gave:
+Between edges nothing in the core moves faster than the leakage into the bodies, and through each edge the truncation error sets the step. The three transients now allow steps of up to 0.5 ns. The same design (extracted core, an earlier working state whose commit was lost when its machine was shut down) gave:
 
 | Run | trip, 0.1 ns | trip, 0.5 ns | residual_total_mv, 0.1 ns | residual_total_mv, 0.5 ns | gain, 0.1 ns | gain, 0.5 ns |
 |---|---|---|---|---|---|---|

@@ -10,4 +10,4 @@ At ss, 1.32 V, -40 C three inner nodes of the comparator's stacked gates are lef
 
 Not mended in the circuit. The likely fixes are to put the run device of the stop latch on the VDD side, so that sa sits near a threshold above stop in cal cycles, to stop doneb from falling as cal falls, and to put the cal device of the doneb stack next to ground, so that dn2 is charged from doneb in cal. Each new order floats a node in some other event, so each needs the stress check at the four supply and temperature cases.
 
-On the extracted core the same crossing stays within the rating: the worst terminal pair of any core transistor is 1.51 V in the refresh frame and through the hold (crossing runs of commit 10b2a52 with `signoff sim benches/crossings.toml`, the commands of `make crossings`), since the drawn nets' capacitance slows these nodes. The schematic's 1.64 V stands as the reason that every core bench prints its stress figure.
+On the extracted core the same crossing stays within the rating: the worst terminal pair of any core transistor is 1.51 V in the refresh frame and through the hold (crossing runs of commit 90d240e with `signoff sim benches/crossings.toml`, the commands of `make crossings`), since the drawn nets' capacitance slows these nodes. The schematic's 1.64 V stands as the reason that every core bench prints its stress figure.
