@@ -121,12 +121,12 @@ reason for none, and the test or run that covers it. A row whose test belongs to
      - Partly fixed. The detector's input devices are 1.6 um by 0.39 um, 11 times the first cut's
        gate area, and the latch devices four times their area. On the schematic at ff_hot over 30
        samples the static residual is 0.24 mV rms and 0.47 mV worst, against targets of 0.2 and
-       0.45 mV (signoff sim of an earlier working state,
-       whose commit was lost when its machine was shut down). On the extracted core, with the comparator's
-       mirrored nets routed to couple alike, it is 0.21 mV rms and 0.49 mV worst at ff_hot, and
+       0.45 mV (signoff sim of an earlier working state, whose commit was lost when its machine
+       was shut down). On the extracted core, with the comparator's mirrored nets routed to
+       couple alike, it is 0.21 mV rms and 0.49 mV worst at ff_hot, and
        0.02 to 0.04 mV with no mismatch.
      - residual_offset row, 30 samples at every corner on the extracted core (clean-clone CI run
-       of commit 0140e38); on the pending list (static_residual)
+       of commit 35dcf54); on the pending list (static_residual)
    * - 14
      - Frozen noise with the stepped pump is about s/2, so the first cut's worst residual plus 3
        sigma of it comes to 0.94 to 1.09 mV.
@@ -135,7 +135,7 @@ reason for none, and the test or run that covers it. A row whose test belongs to
        cycles 8 to 10 by three controller lines, and the oc bench weighs each cycle's noise with
        the measured loop gain times the pump's share. Frozen-noise sigma is 0.10 to 0.14 mV on the
        extracted core (0.25 to 0.27 mV with the constant pump).
-     - residual_offset row on residual_total_mv (clean-clone CI run of commit 0140e38);
+     - residual_offset row on residual_total_mv (clean-clone CI run of commit 35dcf54);
        controller co-simulation test of the pump lines
    * - 15
      - At ff_hot 90% of the 26 mV common droop is the input pair's own junction leakage, and the
@@ -147,7 +147,7 @@ reason for none, and the test or run that covers it. A row whose test belongs to
        wells' junction stand-ins in place; a 10% leakage difference would add 0.23 mV. The stores
        are now 4.8 pF, which set the extracted loop gain in the plan's range.
      - hold bench at ff_hot, drift_mv and leak_difference_mv; hold_drift row, 0.18 mV on the
-       extracted core (clean-clone CI run of commit 0140e38)
+       extracted core (clean-clone CI run of commit 35dcf54)
    * - 16
      - The done chain undershoots to -0.40 V (1.72 V gate-source) and the detector's stack node
        reaches 1.70 V, above the kit's 1.6 V terminal limit.
@@ -157,8 +157,9 @@ reason for none, and the test or run that covers it. A row whose test belongs to
        off. Every core bench prints the largest terminal-pair voltage of any core transistor
        (argot.stress); on the extracted core it is 1.34, 1.25 and 1.48 V at tt, ss_cold and
        ff_hot through the refresh frame and trip search, and 1.35, 1.26 and 1.48 V through the
-       hold (clean-clone CI run of commit 0140e38). At the crossing ss, 1.32 V, -40 C three stacked-gate nodes of the comparator
-       reach 1.60 to 1.64 V on the schematic and 1.51 V on the extracted core.
+       hold (clean-clone CI run of commit 35dcf54). At the crossing ss, 1.32 V, -40 C three
+       stacked-gate nodes of the comparator reach 1.60 to 1.64 V on the schematic and 1.51 V on
+       the extracted core.
      - stress_cancellation and stress_hold rows of the project's configuration; the crossing by
        `make crossings` commands at commit 90d240e, outside CI
    * - 17
@@ -168,15 +169,15 @@ reason for none, and the test or run that covers it. A row whose test belongs to
      - Fixed. The oc bench takes the loop gain from plus and minus 10 mV injections, so the
        sample's own offset cancels, and the first-stage gain from probes of plus and minus 20 mV.
        The noise row reads the same deck.
-     - oc and noise benches in every mismatch sample (clean-clone CI run of commit 0140e38)
+     - oc and noise benches in every mismatch sample (clean-clone CI run of commit 35dcf54)
    * - 18
      - A converter run takes 28 minutes, because the XSPICE devices force trtol to 1.
      - major
      - Fixed in the bench. The converter deck sets xtrtol 3, after five full converter runs with
        trtol 1 and 3 gave the same 16 codes and power within 0.11% (tt with two mismatch samples,
        ss_cold and ff_hot; note on the truncation tolerance).
-     - converter run time in the README, 35 to 40 minutes a run in the clean-clone CI run of
-       commit 0140e38; CI's 49 minutes stand on the pending list (converter_time)
+     - converter run time in the README, 22 to 26 minutes a run in the clean-clone CI run of
+       commit 35dcf54, whose signoff run of the project's configuration took 34 minutes
    * - 19
      - The d_cosim bit order was tested only with codes 1023 and 341 and the DAC lines only at the
        MSB trial, so swapping dout[3] and dout[1], or dac_p[3] and dac_p[1], passed.

@@ -34,7 +34,7 @@ one bit per 12 MHz clock cycle.
 The core is drawn (layout/), and `signoff run signoff/core.toml` signs it off: zero DRC errors in
 the kit's KLayout deck, LVS matched, capacitance extracted, its loop-gain row met and both planted
 faults caught. Every figure below comes from the run of `.ci/run` on a clean clone of commit
-0140e38 with an empty HOME on 2026-12-25, which took 49 minutes on eight cores. Core rows simulate
+35dcf54 with an empty HOME on 2026-12-25, which took 36 minutes on eight cores. Core rows simulate
 the extracted core; the sampling switches and the cdac are still schematic. A row judged with
 mismatch gives its worst sample.
 
@@ -60,22 +60,21 @@ ss_cold and ff_hot, and the frozen-noise sigma 0.12, 0.10 and 0.14 mV. The power
 refresh frame; its controller share is the OpenSTA estimate on the Yosys netlist before placement.
 An ideal quantiser reads 0.80 LSB on the 16 DC points after the endpoint fit, so the tt and ss_cold
 code error is that of quantisation alone. With no mismatch the extracted core settles at +3.3, +4.1
-and +2.2 ps of delay difference at tt, ss_cold and ff_hot, after the comparator's mirrored nets were routed to couple alike (see the note on
-output coupling in doc/notes). The detector's pulses are three times longer on the extracted core
-than on the schematic, so each refresh lowers both bodies in common by 146, 145 and 163 mV at tt,
-ss_cold and ff_hot, which stands on the pending list. CI's 49 minutes exceed the plan's 45: the
-five converter runs took 35 to 40 minutes each with xtrtol 3, and the oc bench about 1.6 minutes a
-sample.
+and +2.2 ps of delay difference at tt, ss_cold and ff_hot, after the comparator's mirrored nets were
+routed to couple alike (see the note on output coupling in doc/notes). The detector's pulses are
+three times longer on the extracted core than on the schematic, so each refresh lowers both bodies
+in common by 146, 145 and 163 mV at tt, ss_cold and ff_hot, which stands on the pending list. The
+signoff run of the project's configuration took 34 minutes, within the plan's 35: the five converter
+runs took 22 to 26 minutes each with xtrtol 3, and the oc bench 72 to 98 s a sample.
 
 ### Crossings
 
 `make crossings` runs each block's bench once, with no mismatch, at two crossings of process,
 supply and temperature, with the resistors, capacitors and bipolars at the corner set against the
 transistors. The figures come from those commands (`signoff sim benches/crossings.toml BENCH
---corner CROSSING --samples 0`): the oc, hold and pump benches at commit c9ea29a on 2026-12-24,
-the dac and converter benches at commit 1b47048 on 2026-12-25, whose core is that of c9ea29a. The
-oc, hold and converter benches simulate the extracted core; the pump and dac benches simulate their
-blocks' schematics, and the converter the schematics of its sampling switches and cdac.
+--corner CROSSING --samples 0`), every bench at commit 90d240e on 2026-12-25. The oc, hold and
+converter benches simulate the extracted core; the pump and dac benches simulate their blocks'
+schematics, and the converter the schematics of its sampling switches and cdac.
 
 | Bench | Figure | Limit or plan target | ss, 1.32 V, -40 C | ff, 1.08 V, 105 C |
 |---|---|---|---|---|
