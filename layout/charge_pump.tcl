@@ -27,18 +27,8 @@ proc mos {name type w l nf xa x ya y cols gates sdch gch {options {}}} {
     set handgate [expr {$narrow && $l >= 1}]
     if {$ownvia} {lappend options viagate 0}
     if {$handgate} {lappend options topc 0 botc 0}
-    box 0um 0um 0um 0um
-    magic::gencell sg13g2::$type $name w $w l $l nf $nf {*}$options
-    set s [shapes [instance list celldef $name]]
-    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
-    dict for {layer rects} $s {
-        if {$layer in {checkpaint labels properties end}} continue
-        foreach r $rects {
-            lassign $r a b c d
-            set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $b)}]
-            set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $d)}]
-        }
-    }
+    set s [generated $name $type $w $l $nf $options]
+    lassign [bounds $s] x0 y0 x1 y1
     set columns [centres [dict get $s [expr {[dict exists $s ndiffc] ? "ndiffc" : "pdiffc"}]]]
     if {$handgate} {
         set d [expr {[string match *nmos $type] ? 1 : -1}]
@@ -306,13 +296,7 @@ paint_tracks $extent
 paint_stubs $segments
 foreach t $trunks {
     lassign $t net x channels port extra
-    set ys {}
-    foreach ch $channels {
-        set y [tracky $ch $net]
-        lappend ys $y
-        paint_um metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-        lappend cuts [list via1 $x $y] [list via2 $x $y]
-    }
+    set ys [trunk_landings $net $x $channels]
     if {$extra ne ""} {lappend ys $extra; lappend cuts [list via3 $x $extra] [list via4 $x $extra]}
     if {$port} {lappend ys $height}
     set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]

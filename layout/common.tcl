@@ -28,6 +28,40 @@ proc shapes {def} {
     return $result
 }
 
+# a kit device generated at the origin, and its shapes
+proc generated {name type w l nf options} {
+    box 0um 0um 0um 0um
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf {*}$options
+    return [shapes [instance list celldef $name]]
+}
+
+# bounding box of the drawn layers, or of the given ones only, less those in skip
+proc bounds {s {only {}} {skip {}}} {
+    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
+    dict for {layer rects} $s {
+        if {$layer in {checkpaint labels properties end} || $layer in $skip} continue
+        if {$only ne "" && $layer ni $only} continue
+        foreach r $rects {
+            lassign $r a b c d
+            set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $b)}]
+            set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $d)}]
+        }
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+# a trunk's via stacks down to each of its channels' tracks; returns the tracks' heights
+proc trunk_landings {net x channels} {
+    set ys {}
+    foreach ch $channels {
+        set y [tracky $ch $net]
+        lappend ys $y
+        paint_um metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+        lappend ::cuts [list via1 $x $y] [list via2 $x $y]
+    }
+    return $ys
+}
+
 # contact columns as {x y}, rectangles merged by their centre line
 proc centres {rects} {
     set merged [dict create]

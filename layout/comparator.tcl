@@ -29,22 +29,9 @@ proc mos {name type w l nf xa x y cols gates sdch gch {up ""}} {
     } else {
         lappend options topc 0
     }
-    box 0um 0um 0um 0um
-    magic::gencell sg13g2::$type $name w $w l $l nf $nf {*}$options
-    set s [shapes [instance list celldef $name]]
-    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
-    set dy0 1e9; set dy1 -1e9
-    dict for {layer rects} $s {
-        if {$layer in {checkpaint labels properties end}} continue
-        foreach r $rects {
-            lassign $r a b c d
-            set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $b)}]
-            set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $d)}]
-            if {$layer in {ndiff pdiff ndiffc pdiffc}} {
-                set dy0 [expr {min($dy0, $b)}]; set dy1 [expr {max($dy1, $d)}]
-            }
-        }
-    }
+    set s [generated $name $type $w $l $nf $options]
+    lassign [bounds $s] x0 y0 x1 y1
+    lassign [bounds $s {ndiff pdiff ndiffc pdiffc}] - dy0 - dy1
     set diff [expr {$nmos ? "ndiffc" : "pdiffc"}]
     set columns [centres [dict get $s $diff]]
     switch $xa {
@@ -487,11 +474,7 @@ foreach s $segs {
 }
 foreach t $trunks {
     lassign $t net x channels port extra
-    foreach ch $channels {
-        set y [tracky $ch $net]
-        paint_um metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-        lappend cuts [list via1 $x $y] [list via2 $x $y]
-    }
+    trunk_landings $net $x $channels
     lassign [span $t] y0 y1
     if {$port eq "top"} {set y1 $height}
     if {$port eq "bottom"} {set y0 0}

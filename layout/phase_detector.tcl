@@ -31,22 +31,10 @@ proc options {type w dummy} {
 
 # generate a device at the origin; returns its name, extent, columns and gates
 proc generate {name type w l nf dummy} {
-    box 0um 0um 0um 0um
-    magic::gencell sg13g2::$type $name w $w l $l nf $nf {*}[options $type $w $dummy]
-    set s [shapes [instance list celldef $name]]
+    set s [generated $name $type $w $l $nf [options $type $w $dummy]]
     # extent without the device's own n-well, and the corner that move places
-    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
-    set fx 1e9; set fy 1e9
-    dict for {layer rects} $s {
-        if {$layer in {checkpaint labels properties end}} continue
-        foreach r $rects {
-            lassign $r a b c d
-            set fx [expr {min($fx, $a)}]; set fy [expr {min($fy, $b)}]
-            if {$layer eq "nwell"} continue
-            set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $b)}]
-            set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $d)}]
-        }
-    }
+    lassign [bounds $s {} nwell] x0 y0 x1 y1
+    lassign [bounds $s] fx fy
     set diffc [expr {[dict exists $s ndiffc] ? [dict get $s ndiffc] : [dict get $s pdiffc]}]
     return [list $x0 $y0 $x1 $y1 [centres $diffc] [centres [dict get $s polycont]] $fx $fy]
 }
@@ -271,13 +259,7 @@ paint_tracks $extent
 paint_stubs $segments
 foreach t $trunks {
     lassign $t net x channels port
-    set ys {}
-    foreach ch $channels {
-        set y [tracky $ch $net]
-        lappend ys $y
-        paint_um metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-        lappend cuts [list via1 $x $y] [list via2 $x $y]
-    }
+    set ys [trunk_landings $net $x $channels]
     set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]
     set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
     if {$port eq "top"} {set y1 $height}
