@@ -90,11 +90,10 @@ reason for none, and the test or run that covers it. A row whose test belongs to
        the stored error is s times sqrt(G/(2-G)), 0.35 to 0.45 mV rms at the planned 0.35 mV,
        held for 200 us. No row counts it, because transient devices are silent.
      - major
-     - Half fixed. The residual row now judges the static residual plus 3 sigma of the frozen
-       noise, which the oc bench estimates in the same run from .noise and the measured loop gain.
-       The pump steps to 1/2, 1/3 and 1/4 in the last three cancellation cycles are not built.
-     - oc bench, residual_offset row on residual_total_mv; the steps are on the pending list
-       (frozen_noise)
+     - Fixed. The residual row judges the static residual plus 3 sigma of the frozen noise, which
+       the oc bench estimates in the same run from .noise and the measured loop gains, and the
+       pump steps to 1/2, 1/3 and 1/4 in the last three cancellation cycles (row 14).
+     - oc bench, residual_offset row on residual_total_mv (clean-clone CI run of commit 35dcf54)
    * - 11
      - The refresh frame defined only the top plates. Reusing the track state leaves the bottom
        plates on a moving input, which drives about 2.8 mV through the top-plate switches at the
