@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; se
 CELLS := comparator phase_detector charge_pump sample_switch cdac
 PYTHON ?= python3
 
-.PHONY: all netlist cosim test clean convert crossings layout kit_rules
+.PHONY: all netlist cosim test clean convert crossings layout kit_rules flow
 
 all: netlist cosim synth layout
 
@@ -80,6 +80,17 @@ build/synth/argot_ctrl.v: rtl/argot_ctrl.sv
 	@mkdir -p build/synth
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p '$(SYNTH_SCRIPT)'
 	mv build/synth/argot_ctrl.tmp.v $@
+
+FLOW_HOME ?= /opt/orfs/flow
+NUM_CORES ?= 2
+
+# the kit's stock flow on whatever rtl/argot_ctrl.sv holds, from a clean folder
+flow:
+	rm -rf build/flow
+	mkdir -p build/flow
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+		WORK_HOME=$(CURDIR)/build/flow FLOW_HOME=$(FLOW_HOME) NUM_CORES=$(NUM_CORES) finish \
+		> build/flow/flow.log 2>&1 || { tail -40 build/flow/flow.log; exit 1; }
 
 test:
 	$(PYTHON) -m pytest -q tests

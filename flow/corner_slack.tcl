@@ -1,0 +1,13 @@
+# The stock reports give one worst slack over both corners, so the worst
+# paths of each corner are written after the final extraction.
+set report $::env(REPORTS_DIR)/6_corner_slack.rpt
+file delete $report
+
+foreach corner $::env(CORNERS) {
+  foreach delay {max min} {
+    set stream [open $report a]
+    puts $stream "corner $corner $delay"
+    close $stream
+    report_checks -path_delay $delay -scenes $corner -digits 4 >> $report
+  }
+}
