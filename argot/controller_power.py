@@ -7,7 +7,10 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-NETLIST = ROOT / 'build' / 'synth' / 'argot_ctrl.v'
+# the routed design of make flow, with the final extraction's parasitics
+ROUTED = ROOT / 'build' / 'flow' / 'results' / 'ihp-sg13g2' / 'argot_ctrl' / 'base'
+NETLIST = ROUTED / '6_final.v'
+PARASITICS = ROUTED / '6_final.spef'
 STDCELL = Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / 'ihp-sg13g2' / 'libs.ref' / 'sg13g2_stdcell'
 LIBERTY = STDCELL / 'lib' / 'sg13g2_stdcell_typ_1p20V_25C.lib'
 CELL_MODELS = [STDCELL / 'verilog' / 'sg13g2_stdcell.v', STDCELL / 'verilog' / 'sg13g2_udp.v']
@@ -123,12 +126,15 @@ def run(command, work, what):
     return result.stdout + result.stderr
 
 
-def sta_script(netlist, dump, period_ns):
+def sta_script(netlist, parasitics, dump, period_ns):
     return f'''
 read_liberty {LIBERTY}
 read_verilog {netlist}
 link_design {TOP}
+read_spef {parasitics}
+report_parasitic_annotation -report_unannotated
 create_clock -name clk -period {period_ns:.6f} [get_ports clk]
+set_propagated_clock [get_clocks clk]
 read_vcd -scope replay/dut {dump}
 report_activity_annotation
 report_power -digits 6
@@ -136,7 +142,28 @@ exit
 '''
 
 
-def parse_power(report):
+def floating(driver, netlist_text):
+    # a port or an output pin that the netlist connects to nothing, such as an
+    # unused input or a clock tree's dummy load, has no net to extract
+    if '/' in driver:
+        instance, pin = driver.rsplit('/', 1)
+        cell = re.search(rf'^\s*\w+\s+{re.escape(instance)}\s*\((.*?)\);', netlist_text,
+                         re.MULTILINE | re.DOTALL)
+        return bool(cell) and f'.{pin}(' not in cell.group(1)
+    return not re.search(rf'\.\w+\(\s*{re.escape(driver)}\s*\)', netlist_text)
+
+
+def parse_power(report, netlist_text):
+    parasitics = re.search(r'^Found (\d+) unannotated drivers\.$\n(.*?)^Found (\d+) partially '
+                           r'unannotated drivers\.$', report, re.MULTILINE | re.DOTALL)
+    if not parasitics:
+        raise PowerError('no parasitic annotation report:\n' + report[-3000:])
+    drivers = parasitics.group(2).split()
+    if len(drivers) != int(parasitics.group(1)) or int(parasitics.group(3)) > 0:
+        raise PowerError('OpenSTA left drivers partly without parasitics:\n' + report[-3000:])
+    connected = [driver for driver in drivers if not floating(driver, netlist_text)]
+    if connected:
+        raise PowerError(f'OpenSTA left drivers without parasitics: {" ".join(connected)}')
     annotated = re.search(r'^\s*vcd\s+(\d+)', report, re.MULTILINE)
     if not annotated or int(annotated.group(1)) == 0:
         raise PowerError('OpenSTA annotated no pin from the VCD:\n' + report[-3000:])
@@ -152,10 +179,11 @@ def parse_power(report):
             'controller_leakage_uw': leakage * 1e6}
 
 
-def controller_power(record, netlist=NETLIST, keep=None):
-    for path in [netlist, LIBERTY] + CELL_MODELS:
+def controller_power(record, netlist=NETLIST, parasitics=PARASITICS, keep=None):
+    for path in [netlist, parasitics, LIBERTY] + CELL_MODELS:
         if not Path(path).is_file():
-            raise PowerError(f'missing {path}' + (' (run make synth)' if path == netlist else ''))
+            raise PowerError(f'missing {path}' + (' (run make flow)' if path in (netlist, parasitics) else ''))
+    netlist, parasitics = Path(netlist).resolve(), Path(parasitics).resolve()
     changes, end_fs = read_record(record)
     period_ns = clock_period_ns(changes, record)
     with tempfile.TemporaryDirectory(prefix='controller_power_') as scratch:
@@ -168,13 +196,13 @@ def controller_power(record, netlist=NETLIST, keep=None):
         run(['vvp', '-n', str(work / 'replay.vvp')], work, 'vvp')
         if not dump.is_file() or dump.stat().st_size == 0:
             raise PowerError('the gate-level replay wrote no VCD')
-        (work / 'power.tcl').write_text(sta_script(netlist, dump, period_ns))
+        (work / 'power.tcl').write_text(sta_script(netlist, parasitics, dump, period_ns))
         report = run(['sta', '-no_init', '-no_splash', '-exit', str(work / 'power.tcl')],
                      work, 'sta')
         (work / 'power.rpt').write_text(report)
         if re.search(r'^Error', report, re.MULTILINE):
             raise PowerError('OpenSTA reported an error:\n' + report[-3000:])
-        figures = parse_power(report)
+        figures = parse_power(report, Path(netlist).read_text())
         figures['controller_clock_mhz'] = 1e3 / period_ns
         return figures
 
@@ -184,10 +212,11 @@ def main(argv=None):
         description='power of argot_ctrl from an eprvcd record of its ports')
     parser.add_argument('record', help='eprvcd record of the controller ports')
     parser.add_argument('--netlist', default=str(NETLIST))
+    parser.add_argument('--parasitics', default=str(PARASITICS), help='SPEF of the netlist')
     parser.add_argument('--keep', help='folder for the replay, the gate-level VCD and the report')
     args = parser.parse_args(argv)
     try:
-        figures = controller_power(args.record, args.netlist, args.keep)
+        figures = controller_power(args.record, args.netlist, args.parasitics, args.keep)
     except PowerError as error:
         print(f'controller_power: {error}', file=sys.stderr)
         return 1

@@ -23,6 +23,9 @@ export PLACE_DENSITY = 0.6
 # Liberty's fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# At 12 MHz the tree's own power counts, not its delay: sg13g2_buf_4 gave
+# the controller 3.6 uW more than sg13g2_buf_1 on the same record.
+export CTS_BUF_LIST = sg13g2_buf_1
 
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0

@@ -11,3 +11,14 @@ foreach corner $::env(CORNERS) {
     report_checks -path_delay $delay -scenes $corner -digits 4 >> $report
   }
 }
+
+# the clock gates' enable checks, for the controller's flow document
+set gates $::env(REPORTS_DIR)/6_gate_enables.rpt
+file delete $gates
+foreach corner $::env(CORNERS) {
+  set stream [open $gates a]
+  puts $stream "corner $corner"
+  close $stream
+  report_checks -path_delay min_max -scenes $corner -to [get_pins -hierarchical *.gate/GATE] \
+    -format end -group_path_count 20 -digits 3 >> $gates
+}

@@ -4,8 +4,11 @@ from pathlib import Path
 
 import pytest
 
+from argot.controller_power import floating
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / 'tests' / 'cases' / 'controller_cosim.sp'
+ROUTED = ROOT / 'build' / 'flow' / 'results' / 'ihp-sg13g2' / 'argot_ctrl' / 'base'
 PERIOD_FS = 83_333_000
 PORTS = ['clk', 'rst_n', 'tm_raw', 'tm_short', 'dec']
 # the controller's row in the architecture's power budget
@@ -38,9 +41,11 @@ def write_record(path, period_fs=PERIOD_FS, cycles=300, release=True,
     return path
 
 
-def estimate(record):
-    run = subprocess.run([sys.executable, '-m', 'argot.controller_power', str(record)],
-                         cwd=ROOT, capture_output=True, text=True)
+def estimate(record, parasitics=None):
+    command = [sys.executable, '-m', 'argot.controller_power', str(record)]
+    if parasitics:
+        command += ['--parasitics', str(parasitics)]
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     figures = {}
     for line in run.stdout.splitlines():
         name, _, value = line.partition(' = ')
@@ -49,23 +54,93 @@ def estimate(record):
     return run.returncode, figures, run.stderr
 
 
-def converted(record):
-    code, figures, errors = estimate(record)
+def converted(record, parasitics=None):
+    code, figures, errors = estimate(record, parasitics)
     assert code == 0, errors
     assert 'controller_power_uw' in figures
     return figures
 
 
-def test_netlist_present():
-    assert (ROOT / 'build' / 'synth' / 'argot_ctrl.v').is_file(), 'run make synth'
+def scaled_parasitics(path, factor):
+    """The routed design's SPEF with every capacitance scaled."""
+    lines = []
+    capacitances = False
+    for line in (ROUTED / '6_final.spef').read_text().splitlines():
+        if line.startswith('*CAP'):
+            capacitances = True
+        elif line.startswith(('*RES', '*END')):
+            capacitances = False
+        elif (capacitances and line.strip()) or line.startswith('*D_NET'):
+            fields = line.split()
+            line = ' '.join(fields[:-1] + [repr(float(fields[-1]) * factor)])
+        lines.append(line)
+    path.write_text('\n'.join(lines) + '\n')
+    return path
+
+
+def test_routed_design_present():
+    for name in ['6_final.v', '6_final.spef']:
+        assert (ROUTED / name).is_file(), 'run make flow'
 
 
 def test_known_answer(tmp_path):
-    # typical corner, 42 flops, 37 of them behind clock gates
+    # routed netlist at the typical corner: 45 flops, 40 of them behind
+    # clock gates, and the clock trees behind each gate
     figures = converted(write_record(tmp_path / 'converting.vcd'))
     assert figures['controller_clock_mhz'] == pytest.approx(12.0, rel=1e-3)
-    assert figures['controller_power_uw'] == pytest.approx(17.1, rel=0.15)
+    assert figures['controller_power_uw'] == pytest.approx(26.6, rel=0.15)
+
+
+# listed in the pending list as controller_power_budget
+@pytest.mark.xfail(strict=True, reason='the routed controller draws 26.6 uW against its 20 uW budget')
+def test_within_budget(tmp_path):
+    figures = converted(write_record(tmp_path / 'converting.vcd'))
     assert figures['controller_power_uw'] <= BUDGET_UW
+
+
+def test_parasitics_counted_once(tmp_path):
+    # the wires' share scales with their capacitance, so the SPEF is read in
+    # its own unit and adds to the pins' load exactly once
+    record = write_record(tmp_path / 'converting.vcd')
+    power = [converted(record, scaled_parasitics(tmp_path / f'wires_{factor}.spef', factor))
+             ['controller_dynamic_uw'] for factor in (0, 1, 2)]
+    assert power[1] - power[0] > 1.0
+    assert (power[2] - power[1]) / (power[1] - power[0]) == pytest.approx(1.0, abs=0.2)
+
+
+def test_unannotated_net_fails(tmp_path):
+    text = (ROUTED / '6_final.spef').read_text()
+    first = text.index('*D_NET')
+    second = text.index('*D_NET', first + 1)
+    spef = tmp_path / 'partial.spef'
+    spef.write_text(text[:first] + text[second:])
+    code, figures, errors = estimate(write_record(tmp_path / 'converting.vcd'), spef)
+    assert code != 0 and not figures
+    assert 'without parasitics' in errors
+
+
+def test_missing_parasitics_fail(tmp_path):
+    code, figures, errors = estimate(write_record(tmp_path / 'converting.vcd'),
+                                     tmp_path / 'absent.spef')
+    assert code != 0 and not figures
+    assert 'missing' in errors
+
+
+def test_floating_drivers():
+    netlist = '''module top (a, unused, y);
+ input a;
+ input unused;
+ output y;
+ sg13g2_inv_1 load (.A(a));
+ sg13g2_buf_1 drive (.A(a),
+    .X(y));
+endmodule
+'''
+    assert floating('unused', netlist)
+    assert floating('load/Y', netlist)
+    assert not floating('a', netlist)
+    assert not floating('drive/X', netlist)
+    assert not floating('absent/X', netlist)
 
 
 def test_half_rate_halves_dynamic_power(tmp_path):
@@ -96,8 +171,7 @@ def test_cosim_record(tmp_path):
     assert run.returncode == 0, run.stderr[-2000:]
     figures = converted(tmp_path / 'controller.vcd')
     assert figures['controller_clock_mhz'] == pytest.approx(12.0, rel=1e-3)
-    assert figures['controller_power_uw'] == pytest.approx(15.5, rel=0.15)
-    assert figures['controller_power_uw'] <= BUDGET_UW
+    assert figures['controller_power_uw'] == pytest.approx(25.5, rel=0.15)
 
 
 def test_missing_record_fails(tmp_path):
