@@ -98,7 +98,7 @@ test:
 clean:
 	rm -rf build
 
-convert: all
+convert: all flow
 	signoff sim signoff/argot.toml adc_dc --corner tt
 	@grep '^point' build/signoff/argot.sim.adc_dc/spec/adc_dc/tt/post.log
 
@@ -106,7 +106,7 @@ convert: all
 CROSSING_BENCHES := pump dac oc hold adc_dc
 CROSSING_CORNERS := ss_hv_cold ff_lv_hot
 
-crossings: all
+crossings: all flow
 	@rm -rf build/crossings
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 		mkdir -p build/crossings/$$bench.$$corner; \

@@ -4,7 +4,9 @@ export PLATFORM = ihp-sg13g2
 
 ARGOT_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
-# ARGOT_STDCELL instantiates sg13g2_lgcp_1 in argot_clock_gate, as in make synth
+# ARGOT_STDCELL keeps the kit's sg13g2_lgcp_1 in argot_clock_gate, as in make
+# synth. The platform's don't-use list only keeps the tools from choosing that
+# cell; the five instances pass every step unchanged and their enables are timed.
 export VERILOG_FILES = $(ARGOT_ROOT)/rtl/argot_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_DEFINES = -DARGOT_STDCELL

@@ -1,5 +1,5 @@
-// clock gate: the kit's integrated cell in synthesis, a latch and an and in
-// simulation; only the synthesis script defines ARGOT_STDCELL
+// clock gate: the kit's integrated cell in synthesis and the flow, a latch
+// and an and in simulation; only make synth and make flow define ARGOT_STDCELL
 module argot_clock_gate (
   input  logic clk,
   input  logic enable,

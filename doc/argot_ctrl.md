@@ -1,6 +1,6 @@
 # Controller argot_ctrl
 
-argot_ctrl is the SAR controller of ARGOT: a frame sequencer of 12 CLK cycles, the code register that drives both DACs, and the refresh sequencer that runs the offset cancellation. It is synthesisable SystemVerilog (rtl/argot_ctrl.sv). Transistor runs use it through ngspice's d_cosim (Verilator), and its power comes from OpenSTA on the synthesised netlist. The test modes are ports only in this revision.
+argot_ctrl is the SAR controller of ARGOT: a frame sequencer of 12 CLK cycles, the code register that drives both DACs, and the refresh sequencer that runs the offset cancellation. It is synthesisable SystemVerilog (rtl/argot_ctrl.sv). Transistor runs use it through ngspice's d_cosim (Verilator), and its power comes from OpenSTA on the routed netlist of the stock flow. The test modes are ports only in this revision.
 
 ## Frames
 
@@ -72,7 +72,7 @@ The d_cosim library keeps its state in statics, so a deck holds one controller i
 
 ## Power
 
-`make synth` maps argot_ctrl onto sg13g2_stdcell at the typical corner (build/synth/argot_ctrl.v). `python3 -m argot.controller_power RECORD` replays the inputs of an eprvcd record through that netlist in Icarus, and OpenSTA reports the power of the gate-level activity, with the clock defined at the record's own period. The records hold only the inputs, so the first cut (52 flip-flops, all on CLK) and the gated netlist ran on the same records.
+`make synth` maps argot_ctrl onto sg13g2_stdcell at the typical corner (build/synth/argot_ctrl.v). The figures below replayed the inputs of an eprvcd record through that netlist in Icarus, and OpenSTA reported the power of the gate-level activity, with the clock defined at the record's own period. The records hold only the inputs, so the first cut (52 flip-flops, all on CLK) and the gated netlist ran on the same records. `python3 -m argot.controller_power RECORD` now replays the record on the routed netlist with its parasitics; its figures are in the controller flow document (Power).
 
 | Record | Clock | First cut | Gated |
 |---|---|---|---|
@@ -97,7 +97,7 @@ OpenSTA on the synthesised netlist before placement, 12 MHz, 5% derate, propagat
 | slow, 1.08 V, 125 C | 11.0 ns | 0.22 ns |
 | fast, 1.32 V, -40 C | 11.4 ns | 0.09 ns |
 
-The setup slack is that of dec; every gate's enable is timed, with over 80 ns of setup slack. Routing, the clock tree and the stock flow's own corners are not run yet. The stock flow's platform lists sg13g2_lgcp_1 among its cells not to use, and its scripts apply that list at every step: to abc and dfflibmap in synthesis, and as set_dont_use in global placement, resizing, clock-tree synthesis and global routing. Each of these steps leaves an instantiated cell in place and only keeps it from being chosen for a new or resized instance; this is read from the scripts, not run. The flow must read the RTL with ARGOT_STDCELL in VERILOG_DEFINES.
+The setup slack is that of dec; every gate's enable is timed, with over 80 ns of setup slack. The routed design's timing at the stock flow's corners, and what the flow does with the clock gates, are in the controller flow document.
 
 ## Verification
 
@@ -105,5 +105,6 @@ The setup slack is that of dec; every gate's enable is timed, with over 80 ns of
 |---|---|
 | tests/test_controller_cosim.py | tests/cases/controller_cosim.sp in ngspice: reset, refresh timing, five conversions (codes 1023, 341, 204, 240 and 768), done count, the DAC code on both sides after each of the ten trials of code 204 |
 | tests/test_controller_logic.py | tests/cases/argot_ctrl_tb.sv in Icarus against its reference model, on the RTL and on the netlist: 204 conversions, 3 refresh frames, a reset in the middle of a frame, unknown outputs in reset; on the RTL, tests/cases/argot_ctrl_hazard.sv counts edges that change both convert and code |
-| tests/test_controller_power.py | known answer, half clock rate, reset-only record, the cosimulation record, the 20 uW budget on both, missing and damaged records |
+| tests/test_controller_power.py | on the routed netlist: known answer, half clock rate, reset-only record, the cosimulation record, the 20 uW budget (a listed miss), the parasitics counted once, missing and partial SPEF, missing and damaged records |
+| tests/test_flow_report.py | the flow report parser on excerpts in tests/cases: known answer, both orders of the two corners, a clean route, a missing section, file or count, garbled lines |
 | tests/test_controller_timing.py | setup and hold slack at the slow and fast corners, as in the table above, and a timed enable on each gate |
