@@ -6,13 +6,13 @@ ARGOT_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
 # ARGOT_STDCELL keeps the kit's sg13g2_lgcp_1 in argot_clock_gate, as in make
 # synth. The platform's don't-use list only keeps the tools from choosing that
-# cell; the five instances pass every step unchanged and their enables are timed.
+# cell; the five instances reach the routed netlist unchanged, their enables timed.
 export VERILOG_FILES = $(ARGOT_ROOT)/rtl/argot_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_DEFINES = -DARGOT_STDCELL
 export SDC_FILE = $(ARGOT_ROOT)/flow/constraint.sdc
 
-# both corners are repaired; the typical view is for the reports only
+# synthesis maps at the typical view; the later steps repair both corners
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
