@@ -73,4 +73,4 @@ The gates are kept, and the choice is made in flow/config.mk, which defines ARGO
 | the same at 6 MHz | 8.6 uW | 13.3 uW |
 | 300 cycles held in reset | 10.2 uW | 17.7 uW |
 
-The routed figures come from make flow at commit 6f51a73. The routed controller misses its 20 uW budget in the plan's power budget. Of the 26.1 uW on the adc_dc record, the 45 flip-flops draw 11.9 uW, the logic 6.3 uW, the clock trees 4.4 uW, the five gates 1.8 uW, and the repair and port buffers 1.6 uW. The wires' capacitance accounts for 2.3 uW of the total. With sg13g2_buf_4 in the trees the same record drew 29.7 uW.
+The routed figures come from make flow at commit 6f51a73. `signoff sim` of adc_dc at tt on commit 68787f5 gave the same 26.1 uW from its own record, and a converter power of 45.6 uW against the 90 uW row. The routed controller misses its 20 uW budget in the plan's power budget. Of the 26.1 uW on the adc_dc record, the 45 flip-flops draw 11.9 uW, the logic 6.3 uW, the clock trees 4.4 uW, the five gates 1.8 uW, and the repair and port buffers 1.6 uW. The wires' capacitance accounts for 2.3 uW of the total. With sg13g2_buf_4 in the trees the same record drew 29.7 uW.
