@@ -23,11 +23,9 @@ endmodule
 module argot_ctrl (
   input  logic       clk,
   input  logic       rst_n,
-  // test modes: sampled at frame boundaries in a later revision, unused now
-  /* verilator lint_off UNUSEDSIGNAL */
+  // test modes, sampled at frame boundaries
   input  logic       tm_raw,
   input  logic       tm_short,
-  /* verilator lint_on UNUSEDSIGNAL */
   input  logic       dec,
   output logic       sample,
   output logic       track,
@@ -55,8 +53,23 @@ module argot_ctrl (
   logic       last;
   logic [7:0] frames_left;
   logic       convert;
+  logic       short;
   logic       refresh;
   logic       refresh_next;
+  logic       convert_next;
+  logic       short_next;
+
+  // test modes: the pins are registered at the edge into cycle 11 and take
+  // effect at the frame boundary
+  logic request_raw;
+  logic request_short;
+  logic raw_mode;
+  logic short_mode;
+  logic raw_next;
+  logic mode_change;
+  logic frame_refresh;
+  logic cancel;
+  logic cancel_next;
 
   function automatic logic [3:0] gray(input logic [3:0] value);
     return value ^ (value >> 1);
@@ -67,8 +80,17 @@ module argot_ctrl (
   assign cycle        = {count[3], ^count[3:2], ^count[3:1], ^count[3:0]} - 4'd2;
   assign last         = cycle == 4'(CYCLES - 1);
   assign cycle_next   = last ? 4'd0 : cycle + 4'd1;
-  assign refresh      = !convert;
-  assign refresh_next = last ? frames_left == 8'd0 : refresh;
+  assign refresh      = !convert && !short;
+  assign mode_change  = request_raw != raw_mode || request_short != short_mode;
+  // a change of either mode is followed by a refresh frame
+  assign frame_refresh = frames_left == 8'd0 || mode_change;
+  assign refresh_next = last ? frame_refresh : refresh;
+  assign convert_next = last ? !frame_refresh && !request_short : convert;
+  assign short_next   = last ? !frame_refresh && request_short : short;
+  assign raw_next     = last ? request_raw : raw_mode;
+  // with TM_RAW a refresh frame is precharge only
+  assign cancel       = refresh && !raw_mode;
+  assign cancel_next  = refresh_next && !raw_next;
 
   // clock gating: each gated clock passes only the rising edges at which
   // its registers may change
@@ -78,34 +100,42 @@ module argot_ctrl (
   logic upper_clk;
   logic middle_clk;
   logic lower_clk;
+  logic raw_clk;
   logic frame_enable;
   logic phase_enable;
   logic upper_enable;
   logic middle_enable;
   logic lower_enable;
+  logic raw_enable;
 
   // The frame and code clocks stop in reset, so their registers reset to 0,
   // where Verilator starts them: a deck that holds rst_n low from time zero
   // gives them no reset edge.
   assign frame_enable  = reset_n && last;
   // phase outputs change into cycles 0, 1 (done), 2, 5 and 11, and in a
-  // refresh frame into 8 to 10 (pump steps); the reset synchroniser needs
-  // every edge while reset_n is low
+  // cancelling refresh frame into 8 to 10 (pump steps); the pin registers
+  // into cycle 11; the reset synchroniser and the pin registers need every
+  // edge while reset_n is low
   assign phase_enable  = !reset_n || last || cycle == 4'd0 || cycle == 4'd1 || cycle == 4'd4
-                         || cycle == 4'd10 || (refresh && cycle >= 4'd7 && cycle <= 4'd9);
+                         || cycle == 4'd10 || (cancel && cycle >= 4'd7 && cycle <= 4'd9);
   // code bit k is set into cycle 11 - k and decided into cycle 12 - k, and
-  // all are cleared into cycle 0; a refresh frame clears them into cycle 1
-  assign upper_enable  = reset_n && (refresh ? cycle == 4'd0
-                                             : last || (cycle >= 4'd1 && cycle <= 4'd4));
-  assign middle_enable = reset_n && (refresh ? cycle == 4'd0
-                                             : last || (cycle >= 4'd4 && cycle <= 4'd7));
-  assign lower_enable  = reset_n && (refresh ? cycle == 4'd0 : last || cycle >= 4'd7);
+  // all are cleared into cycle 0; a refresh or short frame clears them into
+  // cycle 1
+  assign upper_enable  = reset_n && (!convert ? cycle == 4'd0
+                                              : last || (cycle >= 4'd1 && cycle <= 4'd4));
+  assign middle_enable = reset_n && (!convert ? cycle == 4'd0
+                                              : last || (cycle >= 4'd4 && cycle <= 4'd7));
+  assign lower_enable  = reset_n && (!convert ? cycle == 4'd0 : last || cycle >= 4'd7);
+  // raw and raw_valid change at every edge of a short frame and at the edge
+  // that ends it
+  assign raw_enable    = reset_n && short;
 
   argot_clock_gate frame_gate (.clk(clk), .enable(frame_enable), .gated_clk(frame_clk));
   argot_clock_gate phase_gate (.clk(clk), .enable(phase_enable), .gated_clk(phase_clk));
   argot_clock_gate upper_gate (.clk(clk), .enable(upper_enable), .gated_clk(upper_clk));
   argot_clock_gate middle_gate (.clk(clk), .enable(middle_enable), .gated_clk(middle_clk));
   argot_clock_gate lower_gate (.clk(clk), .enable(lower_enable), .gated_clk(lower_clk));
+  argot_clock_gate raw_gate (.clk(clk), .enable(raw_enable), .gated_clk(raw_clk));
 
   // reset release synchroniser: the first frame starts at the third
   // rising edge after rst_n rises
@@ -117,6 +147,20 @@ module argot_ctrl (
   end
 
   assign reset_n = reset_release[1];
+
+  // The pins may change at any time; registered a cycle before the frame
+  // boundary, they settle before any frame register reads them. They are
+  // sampled at every edge while reset_n is low, so that the first frame
+  // takes the pins.
+  always_ff @(posedge phase_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      request_raw   <= 1'b0;
+      request_short <= 1'b0;
+    end else if (!reset_n || cycle == 4'd10) begin
+      request_raw   <= tm_raw;
+      request_short <= tm_short;
+    end
+  end
 
   // the reset state is the idle last cycle of a refresh frame
   always_ff @(posedge clk or negedge reset_n) begin
@@ -131,12 +175,12 @@ module argot_ctrl (
   always_comb begin
     code_next = code;
     // dec = 1 keeps the bit under trial
-    if (!refresh && cycle >= 4'd2) code_next[4'd11 - cycle] = dec;
-    if (refresh || cycle_next < 4'd2) code_next = '0;
+    if (convert && cycle >= 4'd2) code_next[4'd11 - cycle] = dec;
+    if (!convert || cycle_next < 4'd2) code_next = '0;
     else code_next[4'd11 - cycle_next] = 1'b1;
-    // held where a conversion ends into a refresh frame, so that the edge
-    // changes refresh alone; cleared at the next edge
-    if (refresh_next && !refresh) code_next = code;
+    // held where a conversion ends into another frame, so that the edge
+    // changes convert alone; cleared at the next edge
+    if (!convert_next && convert) code_next = code;
   end
 
   // one variable for each clock, as a vector split across clocks would
@@ -162,16 +206,24 @@ module argot_ctrl (
 
   assign code = {code_upper, code_middle, code_lower};
 
-  // frames_left counts the conversions left before the next refresh frame
+  // frames_left counts the frames left before the next refresh frame, and
+  // a refresh frame restarts it
   always_ff @(posedge frame_clk or negedge reset_n) begin
     if (!reset_n) begin
       frames_left <= '0;
       convert     <= 1'b0;
+      short       <= 1'b0;
+      raw_mode    <= 1'b0;
+      short_mode  <= 1'b0;
       dout        <= '0;
     end else begin
-      frames_left <= frames_left == 8'd0 ? 8'(REFRESH_PERIOD - 1) : frames_left - 8'd1;
-      convert     <= !refresh_next;
-      if (convert) dout <= {code[9:1], dec};
+      frames_left <= frame_refresh ? 8'(REFRESH_PERIOD - 1) : frames_left - 8'd1;
+      convert     <= convert_next;
+      short       <= short_next;
+      raw_mode    <= request_raw;
+      short_mode  <= request_short;
+      // a conversion is not reported into a frame of another mode
+      if (convert && !mode_change) dout <= {code[9:1], dec};
     end
   end
 
@@ -191,26 +243,28 @@ module argot_ctrl (
       pump_third <= 1'b1;
       done       <= 1'b0;
     end else begin
-      sample     <= !refresh_next && cycle_next < 4'd2;
-      track_rise <= refresh_next || cycle_next < 4'd2;
-      pre        <= refresh_next && cycle_next < 4'd5;
+      sample     <= convert_next && cycle_next < 4'd2;
+      track_rise <= !convert_next || cycle_next < 4'd2;
+      // TM_RAW holds the precharge on and, with cal low, the pump off
+      pre        <= raw_next || (refresh_next && cycle_next < 4'd5);
       // cal falls at the rising edge that ends cycle 10, where eval falls
       // with clk: argot's clock gating must beat this register and its buffer
-      cal        <= refresh_next && cycle_next >= 4'd5 && cycle_next < 4'd11;
-      comp_en    <= refresh_next ? (cycle_next >= 4'd5 && cycle_next < 4'd11)
-                                 : cycle_next >= 4'd2;
+      cal        <= cancel_next && cycle_next >= 4'd5 && cycle_next < 4'd11;
+      // a short frame fires the comparator in every cycle
+      comp_en    <= short_next || (cancel_next ? cycle_next >= 4'd5 && cycle_next < 4'd11
+                                               : convert_next && cycle_next >= 4'd2);
       // pump steps to 1/2, 1/3 and 1/4 in cancellation cycles 8, 9 and 10
-      pump_full  <= !(refresh_next && cycle_next >= 4'd8 && cycle_next < 4'd11);
-      pump_half  <= !(refresh_next && cycle_next >= 4'd9 && cycle_next < 4'd11);
-      pump_third <= !(refresh_next && cycle_next == 4'd10);
-      done       <= last && convert;
+      pump_full  <= !(cancel_next && cycle_next >= 4'd8 && cycle_next < 4'd11);
+      pump_half  <= !(cancel_next && cycle_next >= 4'd9 && cycle_next < 4'd11);
+      pump_third <= !(cancel_next && cycle_next == 4'd10);
+      done       <= last && convert && !mode_change;
     end
   end
 
   // the top plates open half a cycle before the bottom plates
   always_ff @(negedge clk or negedge reset_n) begin
     if (!reset_n) track_fall <= 1'b1;
-    else          track_fall <= refresh || cycle != 4'd1;
+    else          track_fall <= !convert || cycle != 4'd1;
   end
 
   // only one input of the and changes at a time, so track is glitch free
@@ -225,8 +279,17 @@ module argot_ctrl (
   assign dac_p = code & {10{convert}};
   assign dac_n = ~code & {10{convert}};
 
-  // test-mode outputs, unused now
-  assign raw       = 1'b0;
-  assign raw_valid = 1'b0;
+  // Each decision of a short frame is registered at the edge that ends its
+  // cycle. The last one before a refresh frame is dropped, so raw_valid is
+  // low through every refresh frame; raw is low wherever raw_valid is.
+  always_ff @(posedge raw_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      raw       <= 1'b0;
+      raw_valid <= 1'b0;
+    end else begin
+      raw       <= short && short_next && dec;
+      raw_valid <= short && short_next;
+    end
+  end
 
 endmodule

@@ -33,27 +33,38 @@ def run_bench(tmp_path, sources):
 @pytest.mark.parametrize('design', sorted(DESIGNS))
 def test_logic_bench(tmp_path, design):
     output, figures = run_bench(tmp_path, DESIGNS[design])
-    # two refresh periods and a reset in the middle of a frame
-    assert figures['conversions'] == 204
-    assert figures['refresh_frames'] == 3
+    # two refresh periods, a reset in the middle of a frame, the twelve mode
+    # changes in each of the twelve cycles, three changes into a 205-frame
+    # dwell, a reset with both pins high and two changes after it
+    assert figures['mode_changes'] == 144 + 3 + 2
+    # one refresh frame each: the three of the first part, every change, a
+    # periodic one in each dwell and the second reset
+    assert figures['refresh_frames'] == 3 + 149 + 3 + 1
+    assert figures['short_frames'] == 571
+    assert figures['precharge_frames'] == 77
+    assert figures['conversions'] == 565
+    assert figures['valid_decisions'] == 6774
     if design == 'gates':
         assert figures['reset_unknown'] == 0, output[-2000:]
         assert figures['failures'] == 0, output[-2000:]
     else:
-        # the refresh flag changes at four edges, never with the code
-        assert figures['convert_edges'] == 4
+        # convert changes at every edge into or out of a conversion frame, never with the code
+        assert figures['convert_edges'] == 153
         assert figures['hazards'] == 0
 
 
 def test_hazard_counts_as_failure(tmp_path):
-    # without the hold where a conversion ends into a refresh frame, the
-    # code clears at the edge where convert falls; the outputs still match
+    # without the hold where a conversion ends into another frame, the code
+    # clears at the edge where convert falls; the outputs still match
     rtl = (ROOT / 'rtl' / 'argot_ctrl.sv').read_text()
-    hold = 'if (refresh_next && !refresh) code_next = code;'
+    hold = 'if (!convert_next && convert) code_next = code;'
     assert rtl.count(hold) == 1
     unheld = tmp_path / 'argot_ctrl.sv'
     unheld.write_text(rtl.replace(hold, ''))
     output, figures = run_bench(tmp_path, [HAZARD, unheld])
-    assert figures['convert_edges'] == 4
-    assert figures['hazards'] == 1, output[-2000:]
-    assert figures['failures'] == 1, output[-2000:]
+    assert figures['convert_edges'] == 153
+    # every conversion that ends into a refresh frame: two periodic ones,
+    # the six changes out of modes 00 and 10 in each of the twelve cycles,
+    # and the change into the first dwell
+    assert figures['hazards'] == 2 + 6 * 12 + 1, output[-2000:]
+    assert figures['failures'] == figures['hazards'], output[-2000:]

@@ -61,10 +61,10 @@ def test_netlist_present():
 
 
 def test_known_answer(tmp_path):
-    # typical corner, 42 flops, 37 of them behind clock gates
+    # typical corner, 52 flops, 47 of them behind clock gates
     figures = converted(write_record(tmp_path / 'converting.vcd'))
     assert figures['controller_clock_mhz'] == pytest.approx(12.0, rel=1e-3)
-    assert figures['controller_power_uw'] == pytest.approx(17.1, rel=0.15)
+    assert figures['controller_power_uw'] == pytest.approx(19.2, rel=0.15)
     assert figures['controller_power_uw'] <= BUDGET_UW
 
 
@@ -96,7 +96,7 @@ def test_cosim_record(tmp_path):
     assert run.returncode == 0, run.stderr[-2000:]
     figures = converted(tmp_path / 'controller.vcd')
     assert figures['controller_clock_mhz'] == pytest.approx(12.0, rel=1e-3)
-    assert figures['controller_power_uw'] == pytest.approx(15.5, rel=0.15)
+    assert figures['controller_power_uw'] == pytest.approx(18.8, rel=0.15)
     assert figures['controller_power_uw'] <= BUDGET_UW
 
 

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / 'build' / 'synth' / 'argot_ctrl.v'
 LIBRARY = Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / 'ihp-sg13g2' / 'libs.ref' / 'sg13g2_stdcell' / 'lib'
 CORNERS = ['slow_1p08V_125C', 'fast_1p32V_m40C']
-GATES = ['frame_gate', 'phase_gate', 'upper_gate', 'middle_gate', 'lower_gate']
+GATES = ['frame_gate', 'phase_gate', 'upper_gate', 'middle_gate', 'lower_gate', 'raw_gate']
 
 # Before placement the clock gates' delay is the only clock latency. dec is
 # assumed to settle within 30 ns of the falling edge that starts the
@@ -24,6 +24,8 @@ set_propagated_clock [get_clocks clk]
 set_input_delay -clock clk -clock_fall -max 30 [get_ports dec]
 set_input_delay -clock clk -clock_fall -min 0 [get_ports dec]
 set_false_path -from [get_ports rst_n]
+# the test pins enter registers a cycle before the frame registers read them
+set_false_path -from [get_ports {{tm_raw tm_short}}]
 set_load 0.02 [all_outputs]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -34,19 +34,34 @@ module argot_ctrl_tb;
   integer conversions = 0;
   integer refresh_frames = 0;
   integer checks = 0;
+  integer mode_changes = 0;
+  integer short_frames = 0;
+  integer precharge_frames = 0;
+  integer valid_decisions = 0;
+  integer reported = 0;
 
   // reference model
+  localparam int REFRESH = 0;
+  localparam int CONVERSION = 1;
+  localparam int SHORT = 2;
   logic       in_reset = 1'b1;
   integer     start_edges = 0;
   integer     frame = 0;
   integer     cycle = 0;
+  integer     kind = REFRESH;
+  integer     next_kind = REFRESH;
+  integer     since_refresh = 0;
   logic [9:0] register = '0;
   logic [9:0] result = '0;
   logic       result_new = 1'b0;
-
-  function automatic logic refresh_frame(input integer index);
-    return index % REFRESH_PERIOD == 0;
-  endfunction
+  // the pins as registered at the edge into cycle 11, and the modes of the frame
+  logic       request_raw = 1'b0;
+  logic       request_short = 1'b0;
+  logic       raw_mode = 1'b0;
+  logic       short_mode = 1'b0;
+  logic       change = 1'b0;
+  logic       raw_bit = 1'b0;
+  logic       raw_strobe = 1'b0;
 
   // {sample, track, dac_p, dac_n, comp_en, cal, pre, pump_full, pump_half, pump_third, dout,
   // done, raw, raw_valid}
@@ -58,16 +73,23 @@ module argot_ctrl_tb;
     logic refresh;
     logic track_high;
     if (in_reset || start_edges < START_EDGES) return reset_outputs();
-    refresh = refresh_frame(frame);
+    refresh = kind == REFRESH;
+    // with TM_RAW a refresh frame is precharge only
+    if (refresh && raw_mode)
+      return {1'b0, 1'b1, 10'd0, 10'd0, 1'b0, 1'b0, 1'b1, 3'b111, result, result_new, 2'b00};
     if (refresh) begin
       // the pump steps to 1/2, 1/3 and 1/4 in cycles 8, 9 and 10
       return {1'b0, 1'b1, 10'd0, 10'd0, cycle >= 5 && cycle <= 10,
               cycle >= 5 && cycle <= 10, cycle <= 4, cycle < 8 || cycle > 10,
               cycle < 9 || cycle > 10, cycle != 10, result, result_new, 2'b00};
     end
+    // top plates on VCM, bottom plates on VREFN, the comparator fired in every cycle
+    if (kind == SHORT)
+      return {1'b0, 1'b1, 10'd0, 10'd0, 1'b1, 1'b0, raw_mode, 3'b111, result, result_new,
+              raw_bit, raw_strobe};
     // the top plates open at the falling edge in cycle 1
     track_high = cycle == 0 || (cycle == 1 && !after_fall);
-    return {cycle <= 1, track_high, register, ~register, cycle >= 2, 1'b0, 1'b0, 3'b111,
+    return {cycle <= 1, track_high, register, ~register, cycle >= 2, 1'b0, raw_mode, 3'b111,
             result, result_new, 2'b00};
   endfunction
 
@@ -89,10 +111,10 @@ module argot_ctrl_tb;
 
   always #(HALF) clk = ~clk;
 
-  // the run takes about 2500 cycles
+  // the run takes about 15500 cycles
   initial begin
-    #(6000 * PERIOD);
-    $fatal(1, "watchdog: the run did not finish in 6000 cycles");
+    #(20000 * PERIOD);
+    $fatal(1, "watchdog: the run did not finish in 20000 cycles");
   end
 
   // dec changes a quarter period before each rising edge
@@ -105,27 +127,65 @@ module argot_ctrl_tb;
     if (!in_reset) begin
       if (start_edges < START_EDGES) begin
         start_edges = start_edges + 1;
-        if (start_edges == START_EDGES) begin
+        // the pins are registered at every edge of the reset release but the last
+        if (start_edges < START_EDGES) begin
+          request_raw = tm_raw;
+          request_short = tm_short;
+        end else begin
+          raw_mode = request_raw;
+          short_mode = request_short;
           frame = 0;
           cycle = 0;
+          kind = REFRESH;
+          since_refresh = 0;
           refresh_frames = refresh_frames + 1;
+          if (raw_mode) precharge_frames = precharge_frames + 1;
         end
       end else begin
         result_new = 1'b0;
-        if (!refresh_frame(frame) && cycle >= 2) register[11 - cycle] = dec;
+        if (kind == CONVERSION && cycle >= 2) register[11 - cycle] = dec;
+        next_kind = kind;
         if (cycle == 11) begin
-          if (!refresh_frame(frame)) begin
-            result = register;
-            result_new = 1'b1;
+          // a mode change, or the 200th frame since the last refresh, brings a refresh frame
+          change = request_raw != raw_mode || request_short != short_mode;
+          since_refresh = since_refresh + 1;
+          if (change || since_refresh == REFRESH_PERIOD) next_kind = REFRESH;
+          else next_kind = request_short ? SHORT : CONVERSION;
+          if (kind == CONVERSION) begin
             conversions = conversions + 1;
+            // a conversion is not reported into a frame of another mode
+            if (!change) begin
+              result = register;
+              result_new = 1'b1;
+              reported = reported + 1;
+            end
           end
+        end
+        // a decision is shown in the next cycle if that cycle is in a short frame too
+        raw_strobe = kind == SHORT && next_kind == SHORT;
+        raw_bit = raw_strobe && dec;
+        if (raw_strobe) valid_decisions = valid_decisions + 1;
+        if (cycle == 11) begin
+          if (change) mode_changes = mode_changes + 1;
+          raw_mode = request_raw;
+          short_mode = request_short;
+          kind = next_kind;
           frame = frame + 1;
           cycle = 0;
-          if (refresh_frame(frame)) refresh_frames = refresh_frames + 1;
+          if (kind == REFRESH) begin
+            since_refresh = 0;
+            refresh_frames = refresh_frames + 1;
+            if (raw_mode) precharge_frames = precharge_frames + 1;
+          end
+          if (kind == SHORT) short_frames = short_frames + 1;
         end else begin
+          if (cycle == 10) begin
+            request_raw = tm_raw;
+            request_short = tm_short;
+          end
           cycle = cycle + 1;
         end
-        if (refresh_frame(frame) || cycle < 2) register = '0;
+        if (kind != CONVERSION || cycle < 2) register = '0;
         else register[11 - cycle] = 1'b1;
       end
     end
@@ -143,12 +203,41 @@ module argot_ctrl_tb;
     register = '0;
     result = '0;
     result_new = 1'b0;
+    request_raw = 1'b0;
+    request_short = 1'b0;
+    raw_mode = 1'b0;
+    short_mode = 1'b0;
+    raw_bit = 1'b0;
+    raw_strobe = 1'b0;
     // the reset acts without a clock edge
     #1000 check("in reset", 1'b0);
     #(width - 1000);
     rst_n = 1'b1;
     in_reset = 1'b0;
   endtask
+
+  // the pins change a quarter period before the rising edge that ends the cycle
+  task automatic change_at(input integer at_cycle, input logic [1:0] mode);
+    do @(negedge clk); while (in_reset || start_edges < START_EDGES || cycle != at_cycle);
+    #(HALF / 2);
+    {tm_raw, tm_short} = mode;
+  endtask
+
+  // until the new mode has run one whole frame after its refresh frame
+  task automatic settle(input logic [1:0] mode, input integer frames);
+    integer target;
+    while ({raw_mode, short_mode} !== mode) @(negedge clk);
+    target = frame + frames;
+    while (frame < target) @(negedge clk);
+  endtask
+
+  // an Euler circuit of the twelve changes between the four modes {tm_raw, tm_short},
+  // from 00 back to 00
+  localparam logic [25:0] CIRCUIT = 26'b00_01_10_11_00_10_00_11_01_11_10_01_00;
+
+  function automatic logic [1:0] circuit(input integer step);
+    return CIRCUIT[25 - 2 * step -: 2];
+  endfunction
 
   initial begin
     #1 rst_n = 1'b0;
@@ -161,10 +250,38 @@ module argot_ctrl_tb;
     #(HALF / 3);
     assert_reset(RESET_WIDTH);
     wait (frame == 4 && cycle == 0);
+    // every mode change in every cycle of the frame
+    for (int at_cycle = 0; at_cycle < 12; at_cycle++)
+      for (int step = 1; step < 13; step++) begin
+        change_at(at_cycle, circuit(step));
+        settle(circuit(step), 2);
+      end
+    // past a periodic refresh frame in three modes
+    change_at(3, 2'b11);
+    settle(2'b11, 205);
+    change_at(8, 2'b01);
+    settle(2'b01, 205);
+    change_at(0, 2'b10);
+    settle(2'b10, 205);
+    // reset in the middle of a frame with both pins high, then TM_RAW released
+    change_at(5, 2'b11);
+    wait (cycle == 9);
+    #(HALF / 3);
+    assert_reset(RESET_WIDTH);
+    wait (frame == 3 && cycle == 0);
+    change_at(7, 2'b01);
+    settle(2'b01, 3);
+    change_at(2, 2'b00);
+    settle(2'b00, 3);
     #(HALF);
     $display("checks = %0d", checks);
     $display("conversions = %0d", conversions);
     $display("refresh_frames = %0d", refresh_frames);
+    $display("precharge_frames = %0d", precharge_frames);
+    $display("mode_changes = %0d", mode_changes);
+    $display("reported = %0d", reported);
+    $display("short_frames = %0d", short_frames);
+    $display("valid_decisions = %0d", valid_decisions);
     $display("reset_unknown = %0d", reset_unknown);
     $display("failures = %0d", failures);
     $finish;
