@@ -38,19 +38,19 @@ track is launched by both clock edges, so the output budget is a set_max_delay f
 
 ## Results
 
-make flow at commit 6f51a73, routed design with the flow's final extraction (OpenRCX, the platform's rules):
+make flow on the controller with the test modes (merge commit 0b8b9c0), routed design with the flow's final extraction (OpenRCX, the platform's rules):
 
 | Figure | Value |
 |---|---|
-| cells (no fill) | 342 |
-| flip-flops, clock gates | 45, 5 |
-| clock tree buffers and inverters | 34 and 7 |
-| cell area | 4797 um2 (51% of the core) |
+| cells (no fill) | 416 |
+| flip-flops, clock gates | 52, 6 |
+| clock tree buffers and inverters | 27 and 6 |
+| cell area | 5846 um2 (62% of the core) |
 | detailed-route DRC violations | 0 |
 | antenna violations (nets, pins) | 0, 0 |
-| worst setup slack, slow and fast | 7.55 ns and 9.02 ns (both on the output budget) |
-| worst hold slack, slow and fast | 0.40 ns and 0.14 ns |
-| worst enable slack of the gates, setup and hold | 80.6 ns, 0.34 ns |
+| worst setup slack, slow and fast | 7.63 ns and 9.07 ns (both on the output budget) |
+| worst hold slack, slow and fast | 0.32 ns and 0.11 ns |
+| worst enable slack of the gates, setup and hold | 80.6 ns, 0.28 ns |
 
 `python3 -m argot.flow_report build/flow` reads the router's log (the last DRT-0199 count and the antenna check after it), its DRC report (5_route_drc.rpt, whose entries must match that count) and 6_corner_slack.rpt, and prints route_violations (DRC plus antenna nets), setup_slack_ns and hold_slack_ns, the worse of the two corners. A missing file, section or corner, or a line it cannot read, makes it exit 1. The flow bench in the sign-off configuration runs it on the folder that `make flow` left.
 
@@ -58,7 +58,7 @@ make flow at commit 6f51a73, routed design with the flow's final extraction (Ope
 
 The platform lists sg13g2_lgcp_1 among its cells not to use, and the kit's Liberty marks it dont_use as well. The flow applies that list to abc and dfflibmap in synthesis and as set_dont_use in placement, resizing, clock-tree synthesis and global routing. The cell's Liberty view is complete (a latch_posedge integrated clock gate with setup and hold on GATE), so the list keeps tools from choosing the cell, not from timing it.
 
-The run keeps the five instances as instantiated. 1_2_yosys.v and 6_final.v hold the same five sg13g2_lgcp_1 instances under the same names (frame_gate.gate, phase_gate.gate, upper_gate.gate, middle_gate.gate and lower_gate.gate), so no step resized, removed or replaced one (read from the two netlists, not from each step's database). Clock-tree synthesis takes the five gates as the sinks of the clk tree, beside the five registers that clk clocks directly, and builds a tree behind each gate's GCLK. The enables are timed at both corners (6_gate_enables.rpt).
+The run keeps the six instances as instantiated. 1_2_yosys.v and 6_final.v hold the same six sg13g2_lgcp_1 instances under the same names (frame_gate.gate, phase_gate.gate, upper_gate.gate, middle_gate.gate, lower_gate.gate and raw_gate.gate), so no step resized, removed or replaced one (read from the two netlists, not from each step's database). Clock-tree synthesis takes the six gates as sinks of the clk tree, beside the registers that clk clocks directly, and builds a tree behind each gate's GCLK. The enables are timed at both corners (6_gate_enables.rpt).
 
 The gates are kept, and the choice is made in flow/config.mk, which defines ARGOT_STDCELL. They carry the controller's power: the same record drew 42 uW on the synthesised netlist with every register on CLK, against 17 uW gated. The flow neither changes nor refuses them, and a latch and an AND built from separate cells would leave the glitch-free window to placement instead of to one characterised cell.
 
