@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from argot import controller_power, linearity
+from argot import controller_power, decks, linearity, model
 
 POINTS = 16
 CODE_DELAY_S = 20e-9
@@ -94,9 +94,27 @@ def main(folder):
     return 0
 
 
+def agreement(folder):
+    """Largest difference of the model's codes from the transistors' for the same inputs, noise left out."""
+    inputs, codes = conversions(read_table(os.path.join(folder, "adc_record.txt")))
+    converter, _ = model.blocks(folder)
+    found = model.convert(converter, model.INPUT_COMMON_V + inputs / 2, model.INPUT_COMMON_V - inputs / 2)
+    for number, code in enumerate(found):
+        print("model point %d: code %d" % (number, code))
+    return int(np.max(np.abs(found - codes)))
+
+
+def simulate(folder):
+    """The converter deck, its figures, then the model's blocks at the same corner and sample."""
+    decks.run("benches/adc_dc.sp", folder, "adc_dc")
+    status = main(folder)
+    print("code_diff_lsb = %d" % agreement(folder))
+    return status
+
+
 if __name__ == "__main__":
     try:
-        sys.exit(main(os.environ.get("SIGNOFF_DIR", ".")))
-    except (OSError, ValueError) as error:
+        sys.exit(simulate(os.environ.get("SIGNOFF_DIR", ".")))
+    except (OSError, ValueError, KeyError, decks.DeckError) as error:
         print("adc_dc: %s" % error, file=sys.stderr)
         sys.exit(1)

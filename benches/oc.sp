@@ -110,9 +110,11 @@ let dt4_ps = (tp4 - tn4)*1e12
 let dt5_ps = (tp5 - tn5)*1e12
 let dt6_ps = (tp6 - tn6)*1e12
 let residual_mv = abs(trip)*1e3
+let trip_mv = trip*1e3
 let body_drop_mv = (2*half - min(body_p, body_n))*1e3
-print dt1_ps dt2_ps dt3_ps dt4_ps dt5_ps dt6_ps residual_mv body_drop_mv
+print dt1_ps dt2_ps dt3_ps dt4_ps dt5_ps dt6_ps residual_mv trip_mv body_drop_mv
 set residual = $&residual_mv
+set first_delay = $&dt1_ps
 
 * loop gain about the settled delay: the sample's own offset cancels between the two signs
 alterparam inject=$&gain_v
@@ -134,7 +136,9 @@ meas tran tn1_neg when v(xcore.outn)=half fall=1
 meas tran tp2_neg when v(xcore.outp)=half fall=2
 meas tran tn2_neg when v(xcore.outn)=half fall=2
 let gain = 1 - ($step2_pos - (tp2_neg - tn2_neg))/($step1_pos - (tp1_neg - tn1_neg))
-print gain
+* raw offset as a trip point: the first delay over the delay per volt of the two injections
+let raw_offset_mv = -1e3*$first_delay*1e-12*2*gain_v/($step1_pos - (tp1_neg - tn1_neg))
+print gain raw_offset_mv
 set loop_gain = $&gain
 
 * integration window and first-stage gain from one evaluation with each probe sign

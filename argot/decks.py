@@ -1,0 +1,95 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+ERRORS = re.compile(r"^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|timestep too small|no such vector|"
+                    r"unable to open|undefined parameter|no such command|too (few|many) parameters for subcircuit|"
+                    r"is not a valid .* line|failed!", re.I | re.M)
+
+
+class DeckError(Exception):
+    pass
+
+
+def subcircuits(text):
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def subcircuit_body(text, name):
+    found = re.search(rf"(?ims)^\s*\.subckt\s+{re.escape(name)}\s.*?^\s*\.ends", text)
+    return found[0] if found else ""
+
+
+def project_text(path, cells):
+    """A project file with $ROOT filled in and its project includes read in, less the given cells' sources."""
+    text = Path(path).read_text().replace("$ROOT", str(ROOT))
+    lines = []
+    for line in text.split("\n"):
+        include = re.match(r"""(?i)\s*\.include\s+['"]?([^'"\s]+)""", line)
+        if include and Path(include[1]).resolve().is_relative_to(ROOT):
+            other = project_text(include[1], cells)
+            # the netlist holds the cells themselves, extracted where they are drawn
+            if not subcircuits(other) & cells:
+                lines.append(other)
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def flat_probes(deck, netlist):
+    """xcore.xcomparator.xp of a schematic is xcore.xcomparator_xp where the netlist's core is extracted and flat."""
+    instances = {name.lower(): cell.lower() for name, cell in re.findall(r"(?im)^(x\S*)\s.*\s(\S+)\s*$", deck)}
+
+    def probe(match):
+        cell = instances.get(match[1].lower())
+        first = match[2].split(".")[0]
+        body = subcircuit_body(netlist, cell) if cell else ""
+        if body and not re.search(rf"(?im)^{re.escape(first)}\s", body):
+            return match[1] + "." + match[2].replace(".", "_")
+        return match[0]
+
+    return re.sub(r"(?i)(?<![\w.])(x\w+)\.((?:x[\w\[\]]*\.)+)", probe, deck)
+
+
+def assemble(path, header, netlist):
+    """One deck of a bench file, on the models and cells of the run: header first, then the cells, then the bench."""
+    cells_text = Path(netlist).read_text()
+    title, _, body = project_text(path, subcircuits(cells_text)).partition("\n")
+    body = flat_probes(body, cells_text)
+    return "\n".join([title, f".include {header}", f".include {netlist}", body])
+
+
+def run(path, folder, name):
+    """Run a bench deck in folder on $SIGNOFF_HEADER and $SIGNOFF_NETLIST; returns its log, raises on any error."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise DeckError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the run's models and cells")
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(assemble(ROOT / path, header, netlist))
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    errors = [line.strip() for line in text.split("\n") if ERRORS.search(line)]
+    if done.returncode != 0 or errors:
+        raise DeckError("%s: ngspice %s; see %s" % (path, errors[0] if errors else "exit code %d" % done.returncode, log))
+    return text
+
+
+def figures(text, names, source):
+    """The last value printed as 'name = number' for each name; a missing or garbled one raises."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+        if not values:
+            raise DeckError("%s printed no %s" % (source, name))
+        try:
+            found[name] = float(values[-1])
+        except ValueError:
+            raise DeckError("%s printed %s = %s, not a number" % (source, name, values[-1])) from None
+        if found[name] != found[name]:
+            raise DeckError("%s printed %s = nan" % (source, name))
+    return found
