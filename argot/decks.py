@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 ERRORS = re.compile(r"^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"unable to open|undefined parameter|no such command|too (few|many) parameters for subcircuit|"
-                    r"is not a valid .* line|failed!", re.I | re.M)
+                    r"is not a valid .* line|failed!|warning from checkvalid|ic on non-existent node", re.I | re.M)
 
 
 class DeckError(Exception):
