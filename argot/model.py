@@ -75,6 +75,10 @@ def ktc_v(capacitance, temp_c):
     return np.sqrt(BOLTZMANN * (temp_c + 273.15) / capacitance)
 
 
+def code_bits(codes):
+    return (np.asarray(codes)[:, None] >> np.arange(BITS - 1, -1, -1) & 1).astype(bool)
+
+
 def bottom_plates(converter, code_bits):
     """Bottom-plate voltages of both sides: a P group on VREFP for a 1, the N group on the other reference."""
     high = np.concatenate([code_bits, np.zeros(code_bits.shape[:-1] + (1,), dtype=bool)], axis=-1)
@@ -152,11 +156,11 @@ def from_decks(oc_text, cdac_text, vrefp, vrefn, vcm, temp_c):
     if not (np.all(weights_p > 0) and np.all(weights_n > 0)):
         raise ValueError("cdac deck: a weight is not positive")
     converter = Converter(weights_p, weights_n, vrefp, vrefn, vcm)
-    # the hold's top plates against charge conservation give the sampling error of each side
-    background = np.zeros((1, BITS), dtype=bool)
-    background[0, 0] = True
+    # the hold's top plates against charge conservation give the sampling error of each side; the
+    # deck holds code 511 on both sides' bits, which is code 511 of the P side and 512 of the N side
     sampled = np.array([cdac["sampled_v"]])
-    top_p, top_n = top_plates(converter, background, sampled, sampled)
+    top_p, _ = top_plates(converter, code_bits([511]), sampled, sampled)
+    _, top_n = top_plates(converter, code_bits([512]), sampled, sampled)
     converter.injection_p = cdac["top_p_hold"] - top_p[0]
     converter.injection_n = cdac["top_n_hold"] - top_n[0]
     gains = cycle_gains(oc["gain"])

@@ -26,24 +26,26 @@ xsample sample_in sample vdd driver
 vtrack track_in 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 {t_track} 0 {t_track + 0.1n} {vdd})
 xtrack track_in track vdd driver
 
-* background code 512 on the P side and its complement on the N side, as at the MSB trial;
-* in slot k each side's group k steps to its other reference and back; level is the bit outside the slot
+* background code 511 on both sides, with each side's dummy at its tie (P low, N high), so the
+* MSB steps up and every other group steps down: the top plates stay within 0.1 to 0.7 V, where
+* no top-switch junction conducts. In slot k group k steps to its other reference and back; level
+* is the bit outside the slot.
 .subckt stepper in vdd start=0 slot=80n level=0
 vstep step 0 pwl(0 {vdd*(1 - level)} {start} {vdd*(1 - level)} {start + 0.1n} {vdd*level}
 + {start + slot/2} {vdd*level} {start + slot/2 + 0.1n} {vdd*(1 - level)})
 xdrive step in vdd driver
 .ends
 
-xp9 p9 vdd stepper start={t_first} slot={slot} level=1
-xp8 p8 vdd stepper start={t_first + slot} slot={slot} level=0
-xp7 p7 vdd stepper start={t_first + 2*slot} slot={slot} level=0
-xp6 p6 vdd stepper start={t_first + 3*slot} slot={slot} level=0
-xp5 p5 vdd stepper start={t_first + 4*slot} slot={slot} level=0
-xp4 p4 vdd stepper start={t_first + 5*slot} slot={slot} level=0
-xp3 p3 vdd stepper start={t_first + 6*slot} slot={slot} level=0
-xp2 p2 vdd stepper start={t_first + 7*slot} slot={slot} level=0
-xp1 p1 vdd stepper start={t_first + 8*slot} slot={slot} level=0
-xp0 p0 vdd stepper start={t_first + 9*slot} slot={slot} level=0
+xp9 p9 vdd stepper start={t_first} slot={slot} level=0
+xp8 p8 vdd stepper start={t_first + slot} slot={slot} level=1
+xp7 p7 vdd stepper start={t_first + 2*slot} slot={slot} level=1
+xp6 p6 vdd stepper start={t_first + 3*slot} slot={slot} level=1
+xp5 p5 vdd stepper start={t_first + 4*slot} slot={slot} level=1
+xp4 p4 vdd stepper start={t_first + 5*slot} slot={slot} level=1
+xp3 p3 vdd stepper start={t_first + 6*slot} slot={slot} level=1
+xp2 p2 vdd stepper start={t_first + 7*slot} slot={slot} level=1
+xp1 p1 vdd stepper start={t_first + 8*slot} slot={slot} level=1
+xp0 p0 vdd stepper start={t_first + 9*slot} slot={slot} level=1
 xpdummy pdummy vdd stepper start={t_first + 10*slot} slot={slot} level=0
 xn9 n9 vdd stepper start={t_first} slot={slot} level=0
 xn8 n8 vdd stepper start={t_first + slot} slot={slot} level=1
@@ -92,26 +94,37 @@ meas tran top_n_hold find v(top_n) at=$&hold_at
 let sampled_v = vin_level
 print top_p_hold top_n_hold sampled_v
 
-* weight of a group: its top-plate step over the step of its bottom plate, group by group
+* weight of a group: its top-plate step over the step of its bottom plate, less half the top
+* plate's drift over the slot, which is the junction leakage in the 40 ns before the step is read
 let k = 0
 foreach group 512 256 128 64 32 16 8 4 2 1 dummy
   let before = t_first + k*slot - 1n
   let after = t_first + (k + 0.5)*slot - 1n
+  let next = t_first + (k + 1)*slot - 1n
   meas tran p_before find v(top_p) at=$&before
   meas tran p_after find v(top_p) at=$&after
+  meas tran p_next find v(top_p) at=$&next
   meas tran n_before find v(top_n) at=$&before
   meas tran n_after find v(top_n) at=$&after
-  * the P side's MSB and the N side's other groups step down, every other group steps up
-  let sign_p = 1
+  meas tran n_next find v(top_n) at=$&next
+  * the MSBs and the P dummy step up, every other group steps down
+  let sign_p = -1
   let sign_n = -1
   if k = 0
-    let sign_p = -1
+    let sign_p = 1
     let sign_n = 1
   end
-  let weight_p = sign_p*(p_after - p_before)/vr
-  let weight_n = sign_n*(n_after - n_before)/vr
+  if k = 10
+    let sign_p = 1
+  end
+  let weight_p = sign_p*(p_after - p_before - (p_next - p_before)/2)/vr
+  let weight_n = sign_n*(n_after - n_before - (n_next - n_before)/2)/vr
+  let drift_p = (p_next - p_before)/slot
+  let drift_n = (n_next - n_before)/slot
   echo "weight_p_$group = $&weight_p"
   echo "weight_n_$group = $&weight_n"
+  echo "drift_p_$group = $&drift_p"
+  echo "drift_n_$group = $&drift_n"
   let k = k + 1
 end
 .endc

@@ -136,7 +136,9 @@ def oc_log(**changes):
 
 def cdac_log(**changes):
     weights = model.ideal_weights(0.98)
-    figures = {"ctop_p_ff": "6590", "ctop_n_ff": "6590", "top_p_hold": "0.3", "top_n_hold": "0.3", "sampled_v": "0.6"}
+    # code 511 on both sides' bits with VIN at mid-scale: the P top plate sits one dummy unit below VCM
+    figures = {"ctop_p_ff": "6590", "ctop_n_ff": "6590", "top_p_hold": "%.9f" % (0.3 - 0.98 * 0.8 / 1024),
+               "top_n_hold": "0.3", "sampled_v": "0.6"}
     for side in "pn":
         for group, weight in zip(model.GROUPS, weights):
             figures["weight_%s_%s" % (side, group)] = "%.9g" % weight
@@ -150,14 +152,14 @@ def test_decks_give_the_converter():
     assert converter.noise_v == pytest.approx(0.3e-3)
     assert parameters["attenuation"] == pytest.approx(0.98)
     assert parameters["msb_error_lsb"] == pytest.approx(0, abs=1e-6)
-    # the hold's top plates sit at VCM, as the ideal array gives with the MSB up and VIN at mid-scale
     assert converter.injection_p == pytest.approx(0, abs=1e-9)
+    assert converter.injection_n == pytest.approx(0, abs=1e-9)
     assert parameters["ktc_uv"] == pytest.approx(np.sqrt(2) * 25.07 / 0.98, rel=1e-2)
     assert parameters["converged_mv"] == pytest.approx(2.0 * np.prod(1 - model.cycle_gains(0.95)), rel=1e-6)
 
 
 def test_hold_voltage_gives_the_injection():
-    converter, parameters = model.from_decks(oc_log(), cdac_log(top_p_hold="0.301", top_n_hold="0.2995"), 1.0, 0.2, 0.3, 27)
+    converter, parameters = model.from_decks(oc_log(), cdac_log(top_p_hold="%.9f" % (0.301 - 0.98 * 0.8 / 1024), top_n_hold="0.2995"), 1.0, 0.2, 0.3, 27)
     assert converter.injection_p == pytest.approx(1e-3, abs=1e-9)
     assert parameters["injection_mv"] == pytest.approx(-1.5, abs=1e-6)
 
