@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; se
 CELLS := comparator phase_detector charge_pump sample_switch cdac
 PYTHON ?= python3
 
-.PHONY: all netlist cosim test clean convert crossings layout kit_rules flow
+.PHONY: all netlist cosim test clean convert crossings layout kit_rules flow plots
 
 all: netlist cosim synth layout
 
@@ -91,6 +91,10 @@ flow:
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
 		WORK_HOME=$(CURDIR)/build/flow FLOW_HOME=$(FLOW_HOME) NUM_CORES=$(NUM_CORES) finish \
 		> build/flow/flow.log 2>&1 || { tail -40 build/flow/flow.log; exit 1; }
+
+# datasheet plots from the last sign-off run of signoff/argot.toml
+plots:
+	$(PYTHON) -m argot.plots build/signoff/argot --output doc
 
 test:
 	$(PYTHON) -m pytest -q tests

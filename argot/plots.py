@@ -101,14 +101,16 @@ def delays_ps(run_log):
 
 
 def spectrum(path):
-    """Frequency in units of the sample rate and power in dBFS of the model's spectrum table."""
+    """Frequency in units of the sample rate and power in dBFS of the model bench's spectrum table, DC left out."""
     try:
-        table = np.loadtxt(path, ndmin=2)
+        table = np.loadtxt(path, ndmin=2, skiprows=1)
+        header = Path(path).read_text().split("\n", 1)[0].split()
     except (OSError, ValueError) as error:
         raise PlotError("%s: %s" % (path, error)) from error
-    if table.shape[1] != 2 or len(table) < 16:
-        raise PlotError("%s: expected two columns of at least 16 rows" % path)
-    return table[:, 0], table[:, 1]
+    if header != ["bin", "frequency_khz", "power_dbfs"] or table.shape[1] != 3 or len(table) < 16:
+        raise PlotError("%s: expected the columns bin, frequency_khz and power_dbfs, at least 16 rows" % path)
+    # the model converts at 1 MS/s, so frequency over the sample rate is kHz over 1000
+    return table[1:, 1] / 1000, table[1:, 2]
 
 
 def sample_folders(bench_folder, corner):
@@ -120,7 +122,7 @@ def sample_folders(bench_folder, corner):
 
 def log_of(folder):
     """The log that holds a bench's printed figures: post.log where a post script ran."""
-    for name in ["post.log", "run.log"]:
+    for name in ["command.log", "post.log", "run.log"]:
         path = Path(folder) / name
         if path.is_file() and "point 0:" in path.read_text():
             return path
@@ -192,7 +194,7 @@ def main(argv=None):
     parser.add_argument("--output", default="doc", help="folder for the PNG files")
     args = parser.parse_args(argv)
     spec = Path(args.run) / "spec"
-    spectrum_file = Path(args.spectrum) if args.spectrum else spec / "model" / "tt_sample_1" / "spectrum.txt"
+    spectrum_file = Path(args.spectrum) if args.spectrum else spec / "model" / "tt_sample_1" / "model_spectrum.txt"
     try:
         draw(spec, Path(args.output), spectrum_file)
     except PlotError as error:

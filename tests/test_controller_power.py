@@ -84,15 +84,15 @@ def test_routed_design_present():
 
 
 def test_known_answer(tmp_path):
-    # routed netlist at the typical corner: 45 flops, 40 of them behind
+    # routed netlist at the typical corner: 52 flops, 47 of them behind
     # clock gates, and the clock trees behind each gate
     figures = converted(write_record(tmp_path / 'converting.vcd'))
     assert figures['controller_clock_mhz'] == pytest.approx(12.0, rel=1e-3)
-    assert figures['controller_power_uw'] == pytest.approx(26.6, rel=0.15)
+    assert figures['controller_power_uw'] == pytest.approx(29.0, rel=0.15)
 
 
 # listed in the pending list as controller_power_budget
-@pytest.mark.xfail(strict=True, reason='the routed controller draws 26.6 uW against its 20 uW budget')
+@pytest.mark.xfail(strict=True, reason='the routed controller draws 29.0 uW against its 20 uW budget')
 def test_within_budget(tmp_path):
     figures = converted(write_record(tmp_path / 'converting.vcd'))
     assert figures['controller_power_uw'] <= BUDGET_UW
@@ -171,7 +171,7 @@ def test_cosim_record(tmp_path):
     assert run.returncode == 0, run.stderr[-2000:]
     figures = converted(tmp_path / 'controller.vcd')
     assert figures['controller_clock_mhz'] == pytest.approx(12.0, rel=1e-3)
-    assert figures['controller_power_uw'] == pytest.approx(25.5, rel=0.15)
+    assert figures['controller_power_uw'] == pytest.approx(27.7, rel=0.15)
 
 
 def test_missing_record_fails(tmp_path):

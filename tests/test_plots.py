@@ -70,11 +70,44 @@ def test_delays_need_all_six_cycles(tmp_path):
         plots.delays_ps(log)
 
 
-def test_spectrum_table_needs_two_columns(tmp_path):
-    table = tmp_path / "spectrum.txt"
-    np.savetxt(table, np.c_[np.arange(32) / 64, np.full(32, -90.0)])
+def test_spectrum_table_columns(tmp_path):
+    table = tmp_path / "model_spectrum.txt"
+    rows = "".join("%d %.4f %.2f\n" % (index, 1e3 * index / 64, -90.0) for index in range(33))
+    table.write_text("bin frequency_khz power_dbfs\n" + rows)
     frequency, power = plots.spectrum(table)
     assert len(frequency) == 32 and power[0] == -90
-    table.write_text("0.1 -90 3\n" * 20)
+    assert frequency[-1] == pytest.approx(0.5)
+    table.write_text("bin frequency power\n" + rows)
     with pytest.raises(plots.PlotError):
         plots.spectrum(table)
+    table.write_text("bin frequency_khz power_dbfs\n" + "1 0.1 -90\n" * 8)
+    with pytest.raises(plots.PlotError):
+        plots.spectrum(table)
+
+def test_plots_from_a_run_folder(tmp_path):
+    spec = tmp_path / "run" / "spec"
+    rows = ["row,where,value"]
+    for corner in plots.CORNERS:
+        folder = spec / "adc_dc" / corner
+        folder.mkdir(parents=True)
+        inputs = np.linspace(-0.7, 0.7, 16)
+        folder.joinpath("command.log").write_text("".join(
+            "point %d: vin %.6f V code %d\nmodel point %d: code %d\n"
+            % (number, vin, round(512 + vin / 1.6 * 1024), number, round(512 + vin / 1.6 * 1024))
+            for number, vin in enumerate(inputs)))
+        for sample in range(1, 4):
+            folder = spec / "oc" / ("%s_sample_%d" % (corner, sample))
+            folder.mkdir(parents=True)
+            folder.joinpath("run.log").write_text("".join(
+                "dt%d_ps = %g\n" % (cycle, 100.0 / 4 ** cycle) for cycle in range(1, 7)))
+            rows.append("residual_offset,%s sample %d,%g" % (corner, sample, 0.1 * sample))
+    spec.joinpath("values.csv").write_text("\n".join(rows) + "\n")
+    folder = spec / "model" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    folder.joinpath("model_spectrum.txt").write_text("bin frequency_khz power_dbfs\n" + "".join(
+        "%d %.4f %.2f\n" % (index, 1e3 * index / 64, -90.0 + (index == 5) * 89) for index in range(33)))
+    assert plots.main([str(tmp_path / "run"), "--output", str(tmp_path / "doc")]) == 0
+    for name in ["dc_code_error", "residual_offset", "convergence", "spectrum"]:
+        assert (tmp_path / "doc" / (name + ".png")).stat().st_size > 1000
+    folder.joinpath("model_spectrum.txt").unlink()
+    assert plots.main([str(tmp_path / "run"), "--output", str(tmp_path / "doc")]) == 1
