@@ -14,23 +14,7 @@ SOURCES = ["vdd", "vrefp", "vrefn", "vcm"]
 
 
 def read_table(path):
-    with open(path) as handle:
-        header = handle.readline().split()
-        if not header:
-            raise ValueError("%s: empty record" % path)
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if len(fields) != len(header):
-                raise ValueError("%s:%d: %d fields, header has %d" % (path, number, len(fields), len(header)))
-            rows.append([float(field) for field in fields])
-    if not rows:
-        raise ValueError("%s: no data rows" % path)
-    data = np.array(rows)
-    missing = [name for name in ["time"] + COLUMNS if name not in header]
-    if missing:
-        raise ValueError("%s: missing columns %s" % (path, " ".join(missing)))
-    return {name: data[:, header.index(name)] for name in header}
+    return decks.read_table(path, COLUMNS)
 
 
 def conversions(record):

@@ -3,6 +3,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 ERRORS = re.compile(r"^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"unable to open|undefined parameter|no such command|too (few|many) parameters for subcircuit|"
@@ -93,3 +95,24 @@ def figures(text, names, source):
         if found[name] != found[name]:
             raise DeckError("%s printed %s = nan" % (source, name))
     return found
+
+
+def read_table(path, columns):
+    """Columns of a wrdata table with a header line, by name; time and the given columns must be there."""
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header:
+            raise ValueError("%s: empty record" % path)
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if len(fields) != len(header):
+                raise ValueError("%s:%d: %d fields, header has %d" % (path, number, len(fields), len(header)))
+            rows.append([float(field) for field in fields])
+    if not rows:
+        raise ValueError("%s: no data rows" % path)
+    missing = [name for name in ["time"] + list(columns) if name not in header]
+    if missing:
+        raise ValueError("%s: missing columns %s" % (path, " ".join(missing)))
+    data = np.array(rows)
+    return {name: data[:, header.index(name)] for name in header}

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from argot import estimator
+from argot import decks, estimator
 
 CYCLES = 12
 START_EDGES = 3
@@ -27,23 +27,7 @@ COLUMNS = ["v(clk)", "v(rst_n)", "v(raw)", "v(raw_valid)", "v(vdd)", "v(xargot.b
 
 
 def read_table(path):
-    with open(path) as handle:
-        header = handle.readline().split()
-        if not header:
-            raise ValueError("%s: empty record" % path)
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if len(fields) != len(header):
-                raise ValueError("%s:%d: %d fields, header has %d" % (path, number, len(fields), len(header)))
-            rows.append([float(field) for field in fields])
-    if not rows:
-        raise ValueError("%s: no data rows" % path)
-    missing = [name for name in ["time"] + COLUMNS if name not in header]
-    if missing:
-        raise ValueError("%s: missing columns %s" % (path, " ".join(missing)))
-    data = np.array(rows)
-    return {name: data[:, header.index(name)] for name in header}
+    return decks.read_table(path, COLUMNS)
 
 
 def crossings(time, signal, level, rising):
