@@ -97,8 +97,4 @@ def simulate(folder):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(simulate(os.environ.get("SIGNOFF_DIR", ".")))
-    except (OSError, ValueError, KeyError, decks.DeckError) as error:
-        print("adc_dc: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    sys.exit(decks.command("adc_dc", simulate))

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -116,3 +117,12 @@ def read_table(path, columns):
         raise ValueError("%s: missing columns %s" % (path, " ".join(missing)))
     data = np.array(rows)
     return {name: data[:, header.index(name)] for name in header}
+
+
+def command(name, bench):
+    """Runs a command bench in SIGNOFF_DIR; a deck, table or file error ends it with status 1."""
+    try:
+        return bench(os.environ.get("SIGNOFF_DIR", "."))
+    except (OSError, ValueError, KeyError, DeckError) as error:
+        print("%s: %s" % (name, error), file=sys.stderr)
+        return 1

@@ -211,8 +211,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(os.environ.get("SIGNOFF_DIR", ".")))
-    except (OSError, ValueError, KeyError, decks.DeckError) as error:
-        print("model: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    sys.exit(decks.command("model", main))

@@ -161,8 +161,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(os.environ.get("SIGNOFF_DIR", ".")))
-    except (OSError, ValueError) as error:
-        print("modes: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    sys.exit(decks.command("modes", main))

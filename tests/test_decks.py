@@ -85,3 +85,18 @@ def test_clean_deck_returns_its_log(tmp_path, monkeypatch):
     bench.write_text("divider\nv1 a 0 {vdd}\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nlet half_v = v(b)\nprint half_v\n.endc\n")
     text = decks.run(bench, tmp_path, "bench")
     assert decks.figures(text, ["half_v"], "divider") == {"half_v": pytest.approx(0.6)}
+
+
+def test_command_runs_in_signoff_dir(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert decks.command("bench", lambda folder: 0 if folder == str(tmp_path) else 2) == 0
+
+
+def test_command_error_ends_with_status_one(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def bench(folder):
+        raise decks.DeckError("adc_dc.log: timestep too small")
+
+    assert decks.command("adc_dc", bench) == 1
+    assert capsys.readouterr().err == "adc_dc: adc_dc.log: timestep too small\n"
