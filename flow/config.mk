@@ -6,7 +6,7 @@ ARGOT_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
 # ARGOT_STDCELL keeps the kit's sg13g2_lgcp_1 in argot_clock_gate, as in make
 # synth. The platform's don't-use list only keeps the tools from choosing that
-# cell; the five instances reach the routed netlist unchanged, their enables timed.
+# cell; the six instances reach the routed netlist unchanged, their enables timed.
 export VERILOG_FILES = $(ARGOT_ROOT)/rtl/argot_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_DEFINES = -DARGOT_STDCELL
