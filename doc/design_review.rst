@@ -63,14 +63,20 @@ reason for none, and the test or run that covers it. A row whose test belongs to
      - major
      - The test pins are sampled at frame boundaries, and every change of either pin is followed
        by a refresh frame.
-     - controller testbench cases for each mode change: not yet run (test modes not built)
+     - logic bench (logic_bench row): the controller testbench changes the pins in each of the
+       twelve cycles of a frame for each of the twelve changes between the four modes, 144 changes,
+       and checks every output after each edge against its reference model (clean-clone CI run of
+       commit 7138d96); the planted fault mode_no_refresh, which drops the refresh frame after a
+       mode change, fails that row
    * - 7
      - A TM_SHORT record of 4096 decisions always spans a refresh frame, whose decisions bias the
        estimate by 0.11 sigma at 2 sigma.
      - minor
      - RAW_VALID marks each valid decision and is low in refresh frames, and the estimator counts
        only valid decisions.
-     - estimator tests with refresh frames in the record: not yet run (estimator not built)
+     - estimator tests (tests/test_estimator.py, in the clean-clone CI run of commit 7138d96):
+       seeded records with a refresh frame every 200 frames, RAW held at random values there,
+       read back within 0.2 sigma for offsets of both signs from 0 to 1.9 sigma
    * - 8
      - Transient devices are silent, so codes are exact integers and an endpoint intercept moves
        in 0.78 mV steps, and endpoints at plus and minus 0.8 V clip.
@@ -93,7 +99,7 @@ reason for none, and the test or run that covers it. A row whose test belongs to
      - Fixed. The residual row judges the static residual plus 3 sigma of the frozen noise, which
        the oc bench estimates in the same run from .noise and the measured loop gains, and the
        pump steps to 1/2, 1/3 and 1/4 in the last three cancellation cycles (row 14).
-     - oc bench, residual_offset row on residual_total_mv (clean-clone CI run of commit 35dcf54)
+     - oc bench, residual_offset row on residual_total_mv (clean-clone CI run of commit 7138d96)
    * - 11
      - The refresh frame defined only the top plates. Reusing the track state leaves the bottom
        plates on a moving input, which drives about 2.8 mV through the top-plate switches at the
@@ -110,7 +116,9 @@ reason for none, and the test or run that covers it. A row whose test belongs to
      - Rule for the test modes: while the sampled TM_RAW is high the precharge switches stay on
        and the pump stays off in every frame, and the frame after reset or a mode change is then
        precharge only, with DONE and RAW_VALID suppressed.
-     - not yet run (test modes not built), on the pending list
+     - logic bench, with a reset with both pins high and TM_RAW released after it; the modes
+       bench on transistors at tt, two fixed-seed samples of the whole macro (modes_raw_sign and
+       modes_refresh_valid rows, clean-clone CI run of commit 7138d96)
    * - 13
      - The phase detector's minimum-size input gates set the residual: the second-stage outputs
        fall at only 0.6 to 0.8 V/ns in cancellation, so their threshold mismatch is 15 to 25 ps,
@@ -125,7 +133,7 @@ reason for none, and the test or run that covers it. A row whose test belongs to
        couple alike, it is 0.21 mV rms and 0.49 mV worst at ff_hot, and
        0.02 to 0.04 mV with no mismatch.
      - residual_offset row, 30 samples at every corner on the extracted core (clean-clone CI run
-       of commit 35dcf54); on the pending list (static_residual)
+       of commit 7138d96); on the pending list (static_residual)
    * - 14
      - Frozen noise with the stepped pump is about s/2, so the first cut's worst residual plus 3
        sigma of it comes to 0.94 to 1.09 mV.
@@ -134,7 +142,7 @@ reason for none, and the test or run that covers it. A row whose test belongs to
        cycles 8 to 10 by three controller lines, and the oc bench weighs each cycle's noise with
        the measured loop gain times the pump's share. Frozen-noise sigma is 0.10 to 0.14 mV on the
        extracted core (0.25 to 0.27 mV with the constant pump).
-     - residual_offset row on residual_total_mv (clean-clone CI run of commit 35dcf54);
+     - residual_offset row on residual_total_mv (clean-clone CI run of commit 7138d96);
        controller co-simulation test of the pump lines
    * - 15
      - At ff_hot 90% of the 26 mV common droop is the input pair's own junction leakage, and the
@@ -146,7 +154,7 @@ reason for none, and the test or run that covers it. A row whose test belongs to
        wells' junction stand-ins in place; a 10% leakage difference would add 0.23 mV. The stores
        are now 4.8 pF, which set the extracted loop gain in the plan's range.
      - hold bench at ff_hot, drift_mv and leak_difference_mv; hold_drift row, 0.18 mV on the
-       extracted core (clean-clone CI run of commit 35dcf54)
+       extracted core (clean-clone CI run of commit 7138d96)
    * - 16
      - The done chain undershoots to -0.40 V (1.72 V gate-source) and the detector's stack node
        reaches 1.70 V, above the kit's 1.6 V terminal limit.
@@ -156,7 +164,7 @@ reason for none, and the test or run that covers it. A row whose test belongs to
        off. Every core bench prints the largest terminal-pair voltage of any core transistor
        (argot.stress); on the extracted core it is 1.34, 1.25 and 1.48 V at tt, ss_cold and
        ff_hot through the refresh frame and trip search, and 1.35, 1.26 and 1.48 V through the
-       hold (clean-clone CI run of commit 35dcf54). At the crossing ss, 1.32 V, -40 C three
+       hold (clean-clone CI run of commit 7138d96). At the crossing ss, 1.32 V, -40 C three
        stacked-gate nodes of the comparator reach 1.60 to 1.64 V on the schematic and 1.51 V on
        the extracted core.
      - stress_cancellation and stress_hold rows of the project's configuration; the crossing by
@@ -168,15 +176,17 @@ reason for none, and the test or run that covers it. A row whose test belongs to
      - Fixed. The oc bench takes the loop gain from plus and minus 10 mV injections, so the
        sample's own offset cancels, and the first-stage gain from probes of plus and minus 20 mV.
        The noise row reads the same deck.
-     - oc and noise benches in every mismatch sample (clean-clone CI run of commit 35dcf54)
+     - oc and noise benches in every mismatch sample (clean-clone CI run of commit 7138d96)
    * - 18
      - A converter run takes 28 minutes, because the XSPICE devices force trtol to 1.
      - major
      - Fixed in the bench. The converter deck sets xtrtol 3, after five full converter runs with
        trtol 1 and 3 gave the same 16 codes and power within 0.11% (tt with two mismatch samples,
        ss_cold and ff_hot; note on the truncation tolerance).
-     - converter run time in the README, 22 to 26 minutes a run in the clean-clone CI run of
-       commit 35dcf54, whose signoff run of the project's configuration took 34 minutes
+     - converter run time, 22 to 26 minutes a run in the clean-clone CI run of commit 35dcf54,
+       whose signoff run of the project's configuration took 34 minutes; 55 minutes a run, with
+       oc samples about twice as long, on the machine of the clean-clone CI run of commit 7138d96,
+       whose sign-off took 1 hour 48 minutes (pending list: ci_run_time)
    * - 19
      - The d_cosim bit order was tested only with codes 1023 and 341 and the DAC lines only at the
        MSB trial, so swapping dout[3] and dout[1], or dac_p[3] and dac_p[1], passed.

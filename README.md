@@ -31,41 +31,38 @@ one bit per 12 MHz clock cycle.
 
 ## Results
 
-The core is drawn (layout/), and `signoff run signoff/core.toml` signs it off: zero DRC errors in
-the kit's KLayout deck, LVS matched, capacitance extracted, its loop-gain row met and both planted
-faults caught. Every figure below comes from the run of `.ci/run` on a clean clone of commit
-35dcf54 with an empty HOME on 2026-12-25, which took 36 minutes on eight cores. Core rows simulate
-the extracted core; the sampling switches and the cdac are still schematic. A row judged with
-mismatch gives its worst sample.
+`signoff run signoff/argot.toml` ends in SIGNOFF PASS, and `signoff run signoff/core.toml` signs off
+the drawn core: zero DRC errors in the kit's KLayout deck, LVS matched, capacitance extracted, its
+loop-gain row met and both planted faults caught. The figures below come from the run of `.ci/run`
+on a clean clone of commit 7138d96 with an empty HOME on 2026-12-25, which took 1 hour 56 minutes on
+eight cores, 1 hour 48 minutes of it the project configuration's sign-off; the CI aim of 30 minutes
+stands on the pending list. Core rows simulate the extracted core; converter rows the schematics of
+the sampling switches and the cdac around it; SNDR the model, with its parameters from the extracted
+core's and the cdac's decks. A row judged with mismatch gives its worst sample. The datasheet gives
+every figure of that run with its source, and the power's shares.
 
-| Row | Limit | Result | Where |
-|---|---|---|---|
-| DC code error, endpoint fit, 16 points | at most 2 LSB | 0.80 LSB; 0.80 LSB; 1.27 LSB | tt; ss_cold; ff_hot |
-| Converter offset, least-squares line | at most 1 mV | 0.20 mV | tt, worse of 2 mismatch samples |
-| Power at 1 MS/s, controller included | at most 90 uW | 37.6 uW | tt |
-| Residual offset plus 3 sigma of frozen noise | at most 1 mV | 0.68 mV; 0.64 mV; 0.89 mV | tt; ss_cold; ff_hot, worst of 30 samples each |
-| Residual offset, stretch | at most 0.3 mV | missed, 0.89 mV | ff_hot sample 21 |
-| Loop gain | 0.4 to 1.6 | 0.96; 1.18; 0.83 | tt; ss_cold; ff_hot |
-| Hold drift over 200 us | at most 0.4 mV | 0.18 mV | ff_hot |
-| Comparator noise, .noise estimate | at most 0.5 mV | 0.24 mV; 0.18 mV; 0.29 mV | tt; ss_cold; ff_hot |
-| Largest terminal-pair voltage of a core transistor | at most 1.6 V | 1.34 V; 1.25 V; 1.48 V | tt; ss_cold; ff_hot, refresh frame and trip search |
-| the same through a 200 us hold | at most 1.6 V | 1.35 V; 1.26 V; 1.48 V | tt; ss_cold; ff_hot |
-| Controller testbench mismatches and hazards, RTL | 0 | 0 | Icarus |
-| Controller outputs unknown after reset, RTL | 0 | 0 | Icarus |
-| Model agreement, SNDR, controller flow | | not built | signoff/pending |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| DC code error, endpoint fit, 16 points | at most 2 LSB | 0.80 LSB | 0.80 LSB | 1.27 LSB |
+| converter offset, least-squares line, 2 samples | at most 1 mV | 0.20 mV | | |
+| model against converter codes | at most 1 LSB | 1 LSB | 0 LSB | 1 LSB |
+| residual offset plus 3 sigma of frozen noise, 30 samples | at most 1 mV | 0.68 mV | 0.64 mV | 0.89 mV |
+| the same, stretch | at most 0.3 mV | missed | missed | missed |
+| loop gain | 0.4 to 1.6 | 0.96 | 1.18 | 0.83 |
+| hold drift over 200 us | at most 0.4 mV at ff_hot | | | 0.18 mV |
+| comparator noise, .noise estimate | at most 0.5 mV | 0.24 mV | 0.18 mV | 0.29 mV |
+| SNDR, -1 dBFS, model, 4 samples | at least 55 dB; stretch 58 dB | 59.5 dB | 59.8 dB | 59.1 dB |
+| power at 1 MS/s, routed controller included | at most 90 uW at tt | 47.8 uW | | |
+| largest terminal-pair voltage of a core transistor, refresh frame and trip search; hold | at most 1.6 V | 1.34 V; 1.35 V | 1.25 V; 1.26 V | 1.48 V; 1.48 V |
+| test modes on the whole macro, 2 samples: raw sign shown; RAW_VALID cycles in refresh frames | 1; 0 | 1; 0 | | |
+| controller testbench mismatches; unknown outputs after reset (RTL) | 0; 0 | 0; 0 | | |
+| routed controller: violations; setup and hold slack | 0; at least 0 | 0; 7.63 ns and 0.106 ns | | |
 
-The residual offset splits into a static part and the frozen noise. Over the 30 samples of the same
-run the static residual is 0.16, 0.14 and 0.21 mV rms and 0.32, 0.35 and 0.49 mV worst at tt,
-ss_cold and ff_hot, and the frozen-noise sigma 0.12, 0.10 and 0.14 mV. The power excludes the
-refresh frame; its controller share is the OpenSTA estimate on the Yosys netlist before placement.
-An ideal quantiser reads 0.80 LSB on the 16 DC points after the endpoint fit, so the tt and ss_cold
-code error is that of quantisation alone. With no mismatch the extracted core settles at +3.3, +4.1
-and +2.2 ps of delay difference at tt, ss_cold and ff_hot, after the comparator's mirrored nets were
-routed to couple alike (see the note on output coupling in doc/notes). The detector's pulses are
-three times longer on the extracted core than on the schematic, so each refresh lowers both bodies
-in common by 146, 145 and 163 mV at tt, ss_cold and ff_hot, which stands on the pending list. The
-signoff run of the project's configuration took 34 minutes, within the plan's 35: the five converter
-runs took 22 to 26 minutes each with xtrtol 3, and the oc bench 72 to 98 s a sample.
+Both planted faults of the project's configuration are caught: cdac_bits_crossed by the sndr row and
+mode_no_refresh by the logic bench. The pending list (signoff/pending) holds the stretch row, the
+static residual and the body range against the plan's targets, and the controller's power against
+its budget, each with its best figure and three recorded attempts, and the CI run time. `make test`
+ran 250 tests with one expected failure, the controller's power budget.
 
 ### Crossings
 
@@ -117,28 +114,34 @@ input wells at the axis, and two 2 x 2 arrays of 28.3 um MIM units, one over eac
 | VCM | analog in | comparator common mode, 0.3 V |
 | CLK | in | 12 MHz, 50% duty |
 | RST_N | in | asynchronous reset, active low; the first frame after reset is a refresh frame |
-| TM_RAW, TM_SHORT | in | test modes, not built yet; hold low |
+| TM_RAW | in | cancellation off: bodies held at VDD, pump off; read at frame boundaries |
+| TM_SHORT | in | comparator inputs on common mode, raw decisions on RAW; read at frame boundaries |
 | DOUT[9:0] | out | offset-binary result, updated at the end of each frame |
 | DONE | out | high for one cycle when DOUT is new; absent after a refresh frame |
-| RAW, RAW_VALID | out | test-mode decision and strobe, held low until the test modes are built |
+| RAW, RAW_VALID | out | TM_SHORT decision and its strobe; RAW_VALID low in refresh frames |
 
-A frame is 12 clock cycles. Every 200 frames, and first after reset, one frame is a refresh frame:
-the bodies are precharged to VDD for five cycles, the loop runs six cancellation cycles with both
-top plates on VCM and every bottom plate on a reference, and no conversion is made.
+A frame is 12 clock cycles. Every 200 frames, first after reset and after every change of a test
+pin, one frame is a refresh frame: the bodies are precharged to VDD for five cycles, the loop runs
+six cancellation cycles with both top plates on VCM and every bottom plate on a reference, and no
+conversion is made. The datasheet gives the timing of both frames (section Timing) and the test
+modes with the tester's procedure (section Test modes).
 
 ## Use
 
-The project needs ngspice 45, xschem, Magic, Netgen, KLayout, Verilator, Yosys, OpenSTA, Icarus Verilog, the IHP SG13G2
-kit under `PDK_ROOT`, Python 3 with NumPy, pytest and the klayout module, and `signoff`, the
-project's sign-off command. `signoff
-run` ends with one verdict line, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
-failing item stands on the pending list, signoff/pending.
+The project needs ngspice 45, xschem, Magic, Netgen, KLayout, Verilator, Yosys, OpenROAD, OpenSTA,
+Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME`, Python
+3 with NumPy, pytest, matplotlib and the klayout module, and `signoff`, the project's sign-off
+command. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off; SIGNOFF OPEN
+means that every failing item stands on the pending list, signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make all` | netlists the xschem cells, builds the controller's d_cosim library and synthesises the controller with Yosys |
 | `make convert` | runs the whole converter on transistors at tt and prints its 16 codes |
+| `make flow` | runs the kit's stock OpenROAD flow on argot_ctrl into build/flow |
 | `make test` | runs the project's own tests |
+| `make plots` | draws the datasheet's plots into doc/ from the last run of `signoff run signoff/argot.toml` |
+| `python3 -m argot.estimator RECORD [--noise-mv NOISE]` | the tester-side estimator: offset in units of comparator noise from a TM_SHORT record |
 | `python3 -m argot.kit_rules LAYOUT.gds` | measures LU.b and the wide-metal spacing rules on a drawn layout |
 | `signoff run signoff/argot.toml` | the sign-off, every row at every corner |
 | `signoff run signoff/core.toml` | the core alone: DRC, LVS, extraction, its loop-gain row and two planted faults |

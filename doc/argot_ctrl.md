@@ -91,7 +91,7 @@ The d_cosim library keeps its state in statics, so a deck holds one controller i
 
 ## Power
 
-`make synth` maps argot_ctrl onto sg13g2_stdcell at the typical corner (build/synth/argot_ctrl.v). The figures below replayed the inputs of an eprvcd record through that netlist in Icarus, and OpenSTA reported the power of the gate-level activity, with the clock defined at the record's own period. The records hold only the inputs, so the first cut (52 flip-flops, all on CLK) and the gated netlist ran on the same records. The first-cut column predates the test modes; the gated column is the synthesised netlist with the test modes, both pins low. `python3 -m argot.controller_power RECORD` now replays the record on the routed netlist with its parasitics; its figures are in the controller flow document (Power).
+`make synth` maps argot_ctrl onto sg13g2_stdcell at the typical corner (build/synth/argot_ctrl.v). The figures below replayed the inputs of an eprvcd record through that netlist in Icarus, and OpenSTA reported the power of the gate-level activity, with the clock defined at the record's own period. The records hold only the inputs, so the first cut (52 flip-flops, all on CLK) and the gated netlist ran on the same records. The first-cut column predates the test modes; the gated column is the synthesised netlist with the test modes, both pins low. The gated column and the paragraph below come from an earlier version of `python3 -m argot.controller_power`, which still ran without parasitics, in the run whose figures commit 4905dc4 records; the controller's logic is the same at commit 7138d96, whose RTL differs only in a comment. The command now replays the record on the routed netlist with its parasitics, and its figures are in the controller flow document (Power).
 
 | Record | Clock | First cut | Gated |
 |---|---|---|---|

@@ -38,7 +38,7 @@ track is launched by both clock edges, so the output budget is a set_max_delay f
 
 ## Results
 
-make flow on the controller with the test modes (merge commit 0b8b9c0), routed design with the flow's final extraction (OpenRCX, the platform's rules):
+make flow on the controller with the test modes in the clean-clone CI run of commit 7138d96, routed design with the flow's final extraction (OpenRCX, the platform's rules):
 
 | Figure | Value |
 |---|---|
@@ -60,17 +60,17 @@ The platform lists sg13g2_lgcp_1 among its cells not to use, and the kit's Liber
 
 The run keeps the six instances as instantiated. 1_2_yosys.v and 6_final.v hold the same six sg13g2_lgcp_1 instances under the same names (frame_gate.gate, phase_gate.gate, upper_gate.gate, middle_gate.gate, lower_gate.gate and raw_gate.gate), so no step resized, removed or replaced one (read from the two netlists, not from each step's database). Clock-tree synthesis takes the six gates as sinks of the clk tree, beside the registers that clk clocks directly, and builds a tree behind each gate's GCLK. The enables are timed at both corners (6_gate_enables.rpt).
 
-The gates are kept, and the choice is made in flow/config.mk, which defines ARGOT_STDCELL. They carry the controller's power: the same record drew 42 uW on the synthesised netlist with every register on CLK, against 17 uW gated. The flow neither changes nor refuses them, and a latch and an AND built from separate cells would leave the glitch-free window to placement instead of to one characterised cell.
+The gates are kept, and the choice is made in flow/config.mk, which defines ARGOT_STDCELL. They carry the controller's power: before the test modes, OpenSTA gave the synthesised netlist 42 uW on the 300-cycle converting record with every register on CLK (commit 870d5db), against 17 uW gated (commit 5b91c71). The flow neither changes nor refuses them, and a latch and an AND built from separate cells would leave the glitch-free window to placement instead of to one characterised cell.
 
 ## Power
 
 `python3 -m argot.controller_power RECORD` replays the inputs of an eprvcd record on build/flow's 6_final.v in Icarus, and OpenSTA reads that netlist with the typical Liberty view and 6_final.spef and reports the power of the gate-level activity. Every connected driver must carry parasitics. The record's clock defines the clock period.
 
-| Record | Synthesised netlist | Routed netlist with SPEF |
-|---|---|---|
-| adc_dc at tt (clean-clone CI run of commit 35dcf54) | 18.1 uW | 26.1 uW |
-| 300 cycles converting, dec alternating, 12 MHz | 17.1 uW | 26.6 uW |
-| the same at 6 MHz | 8.6 uW | 13.3 uW |
-| 300 cycles held in reset | 10.2 uW | 17.7 uW |
+| Record | Routed netlist with SPEF |
+|---|---|
+| adc_dc at tt, its controller record | 28.3 uW |
+| 300 cycles converting, dec alternating, 12 MHz | 29.0 uW |
+| the same at 6 MHz | 14.5 uW |
+| 300 cycles held in reset | 20.2 uW |
 
-The routed figures come from make flow at commit 6f51a73. `signoff sim` of adc_dc at tt on commit 68787f5 gave the same 26.1 uW from its own record, and a converter power of 45.6 uW against the 90 uW row. The routed controller misses its 20 uW budget in the plan's power budget. Of the 26.1 uW on the adc_dc record, the 45 flip-flops draw 11.9 uW, the logic 6.3 uW, the clock trees 4.4 uW, the five gates 1.8 uW, and the repair and port buffers 1.6 uW. The wires' capacitance accounts for 2.3 uW of the total. With sg13g2_buf_4 in the trees the same record drew 29.7 uW.
+All four come from the build of the clean-clone CI run of commit 7138d96: the first from that run's adc_dc bench, the others from `python3 -m argot.controller_power` on the records that tests/test_controller_power.py writes, run on the same build/flow. The routed controller misses its 20 uW budget in the plan's power budget. Before the test modes (make flow at commit 6f51a73, 45 flip-flops and five gates) the adc_dc record of the clean-clone CI run of commit 35dcf54 drew 26.1 uW: the flip-flops 11.9 uW, the logic 6.3 uW, the clock trees 4.4 uW, the gates 1.8 uW, and the repair and port buffers 1.6 uW, with 2.3 uW of the total in the wires' capacitance; with sg13g2_buf_4 in the trees the same record drew 29.7 uW. The test modes add seven flip-flops and the raw gate, and with them 2.2 uW on the adc_dc record.
