@@ -166,9 +166,13 @@ reason for none, and the test or run that covers it. A row whose test belongs to
        ff_hot through the refresh frame and trip search, and 1.35, 1.26 and 1.48 V through the
        hold (clean-clone CI run of commit 7138d96). At the crossing ss, 1.32 V, -40 C three
        stacked-gate nodes of the comparator reach 1.60 to 1.64 V on the schematic and 1.51 V on
-       the extracted core.
+       the extracted core. Not fixed outside the core: with every node of the macro read, the
+       bootstrapped gate line sits 2.10 V above the VSS bodies of the cdac's VIN switches and the
+       sample switch's cascode at ff_hot, past VGB_MAX and VDB_MAX (pending:
+       sampling_switch_stress).
      - stress_cancellation and stress_hold rows of the project's configuration; the crossing by
-       `make crossings` commands at commit 90d240e, outside CI
+       `make crossings` commands at commit 90d240e, outside CI; the whole macro by argot.stress on
+       the converter deck at ff_hot cut to 5.5 us, commit 7138d96, outside CI
    * - 17
      - The oc bench's gain 1 - dt2/dt1 assumes settling at zero delay, and the noise bench's
        first-stage gain came from a 1 mV probe that a sample's offset swamps.

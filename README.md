@@ -61,8 +61,11 @@ every figure of that run with its source, and the power's shares.
 Both planted faults of the project's configuration are caught: cdac_bits_crossed by the sndr row and
 mode_no_refresh by the logic bench. The pending list (signoff/pending) holds the stretch row, the
 static residual and the body range against the plan's targets, and the controller's power against
-its budget, each with its best figure and three recorded attempts, and the CI run time. `make test`
-ran 250 tests with one expected failure, the controller's power budget.
+its budget, each with its best figure and three recorded attempts, and the CI run time. It also
+holds the sampling switches' body pairs: outside CI, the converter deck at ff_hot with every node
+read put the bootstrapped gate line 2.10 V above the VSS bodies of the VIN switches and the sample
+switch's cascode, against the kit's 1.6 V, with no fix attempted yet. `make test` ran 250 tests with
+one expected failure, the controller's power budget.
 
 ### Crossings
 

@@ -155,9 +155,10 @@ The core (comparator, phase detector, charge pump and both storage capacitors) i
 | static residual | above the plan's 0.2 mV rms and 0.45 mV worst at ff_hot | threshold mismatch of the phase detector's inputs on slow second-stage edges (design review, row 13) |
 | common body step per refresh | above the plan's 150 mV at ff_hot, and with mismatch at every corner | the detector's pulses on the extracted core last three times the schematic's |
 | controller power | above its 20 uW share of the plan's budget | 52 flip-flops and six clock gates of the routed controller (controller flow, section Power) |
+| sampling switches' body pairs | 2.10 V gate-body and drain-body at ff_hot, against the kit's 1.6 V | the bootstrapped gate line sits about vin + VDD above the VSS bodies of the VIN switches and the sample switch's cascode; the core's pairs stay within 1.6 V (note on the bootstrapped switches' body stress) |
 | estimator range | plus and minus 0.48 mV at tt | two sigma of the comparator's noise; a larger cancelled offset reads as a sign alone |
 | noise | enters only through the model | ngspice's transient devices are silent, so no transistor run shows noise (model, section Limits of the model) |
 | sampling switches and cdac | schematic only | neither is drawn, and the macro has no top-level layout; every converter figure simulates their schematics around the extracted core |
 | TM_RAW and TM_SHORT | timed as inputs that settle within 20 ns of a rising CLK edge | each passes one pin register, not a two-flop synchroniser; a change outside that window has a whole cycle to settle before a frame register reads it, and takes effect at that frame boundary or the next |
 
-The first four rows stand on the project's pending list, each after three recorded attempts; their figures are in the characteristics and power tables.
+The first four rows stand on the project's pending list, each after three recorded attempts; their figures are in the characteristics and power tables. The fifth stands there too, with no attempt yet; its figure comes from a run outside CI, the converter deck at ff_hot cut to 5.5 us with every node read.

@@ -79,7 +79,7 @@ Terminal-pair stress from the same runs, against the kit's 1.6 V limit for every
 | ff_hot | 0.6 V | 1.393 V (MNDELAY2) | 1.416 V (MHEAD) | 1.416 V |
 | ff_hot | 1.0 V | 1.393 V (MPHOLDLATE) | 1.416 V (MHEAD) | 1.416 V |
 
-At ff_hot VDD itself is 1.32 V: the sample switch's inverters overshoot it by up to 73 mV at their edges, and the header node of the ngate drivers is kicked about 0.1 V below ground when enable_bar rises; both stay within the 1.6 V limit. The largest reverse junction voltage is on the gate line's n+ drain (MCASCODE), 2.03 V at tt and 2.12 V at ff_hot with vin at 1.0 V. The largest forward junction voltage is 0.24 V, at tt with vin at 1.0 V, on the boot pass device.
+At ff_hot VDD itself is 1.32 V: the sample switch's inverters overshoot it by up to 73 mV at their edges, and the header node of the ngate drivers is kicked about 0.1 V below ground when enable_bar rises; both stay within the 1.6 V limit. The largest reverse junction voltage is on the gate line's n+ drain (MCASCODE), 2.03 V at tt and 2.12 V at ff_hot with vin at 1.0 V. That is above the kit's 1.6 V VDB_MAX, and the gates of the VIN switches reach the same voltage above their VSS bodies (VGB_MAX 1.6 V); the note on the bootstrapped switches' body stress gives the whole-macro figure, and the item is pending. The largest forward junction voltage is 0.24 V, at tt with vin at 1.0 V, on the boot pass device.
 
 With vin at 0.2 V, code 768 takes the top plate to 0.89 V, beyond the -0.1 to 0.7 V that conversion reaches. The static error grows with the top-plate step in every run, so it is set by the top-plate load estimate, and more so at ss_cold with the cap_cmim worst case. A run at tt took about 2 minutes on one thread, beside other runs on the machine.
 
