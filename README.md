@@ -64,8 +64,9 @@ static residual and the body range against the plan's targets, and the controlle
 its budget, each with its best figure and three recorded attempts, and the CI run time. It also
 holds the sampling switches' body pairs: outside CI, the converter deck at ff_hot with every node
 read put the bootstrapped gate line 2.10 V above the VSS bodies of the VIN switches and the sample
-switch's cascode, against the kit's 1.6 V, with no fix attempted yet. `make test` ran 250 tests with
-one expected failure, the controller's power budget.
+switch's cascode, against the kit's 1.6 V; the fix, bodies that follow the input, is simulated on a
+copy of the dac bench and not yet in the schematics. `make test` ran 250 tests with one expected
+failure, the controller's power budget.
 
 ### Crossings
 

@@ -161,4 +161,4 @@ The core (comparator, phase detector, charge pump and both storage capacitors) i
 | sampling switches and cdac | schematic only | neither is drawn, and the macro has no top-level layout; every converter figure simulates their schematics around the extracted core |
 | TM_RAW and TM_SHORT | timed as inputs that settle within 20 ns of a rising CLK edge | each passes one pin register, not a two-flop synchroniser; a change outside that window has a whole cycle to settle before a frame register reads it, and takes effect at that frame boundary or the next |
 
-The first four rows stand on the project's pending list, each after three recorded attempts; their figures are in the characteristics and power tables. The fifth stands there too, with no attempt yet; its figure comes from a run outside CI, the converter deck at ff_hot cut to 5.5 us with every node read.
+The first four rows stand on the project's pending list, each after three recorded attempts; their figures are in the characteristics and power tables. The fifth stands there too, after one attempt; its figure comes from a run outside CI, the converter deck at ff_hot cut to 5.5 us with every node read.
