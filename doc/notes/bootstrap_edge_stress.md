@@ -1,6 +1,6 @@
-# Bootstrap edges exceeded the lv rating
+# Bootstrap edges overshot the supply
 
-In the first sample switch, three terminal pairs reached 1.36 to 1.39 V for about 0.1 ns at the edges of sample (tt, 1.2 V, vin 0.6 V), above the 1.32 V maximum of the lv devices.
+In the first sample switch, three terminal pairs reached 1.36 to 1.39 V for about 0.1 ns at the edges of sample (tt, 1.2 V, vin 0.6 V). The kit rates every terminal pair of an sg13_lv device to 1.6 V (VGS_MAX to VSB_MAX of its model card), so these edges were within the rating; they were mended because they came from floating nodes and grow with the supply, and this note judged them against the top of the supply range, 1.32 V.
 
 | Device | Pair | Peak | When |
 |---|---|---|---|
@@ -25,7 +25,7 @@ When the first VREFN switch of the cdac closes, the gate line is now at 0.05 V o
 
 ## Results
 
-The dac bench prints max_stress_v, the largest gate-source, gate-drain or drain-source voltage of every device of the sample switch and of the cdac side over the whole run, and lists each device. The three devices of the fault now reach the following (bench dac, schematic).
+The dac bench prints max_stress_v, the largest gate-source, gate-drain or drain-source voltage of every device of the sample switch and of the cdac side over the whole run, and lists each device. The three devices of the fault now reach the following (dac bench on the schematic, `signoff sim signoff/argot.toml dac` at commit 6911e60).
 
 | Corner | vin | MRELEASE | MSTART | MCASCODE |
 |---|---|---|---|---|
@@ -34,4 +34,4 @@ The dac bench prints max_stress_v, the largest gate-source, gate-drain or drain-
 | ss_cold, 1.08 V | 1.0 V | 1.09 V | 1.11 V | 1.09 V |
 | ff_hot, 1.32 V | 1.0 V | 1.33 V | 1.33 V | 1.33 V |
 
-The figures for the sample switch alone and for the cdac are in the design document, under results at the corners. The sample switch stays within 1.32 V at tt and ss_cold. At ff_hot, where VDD itself is 1.32 V, its inverters overshoot the supply by up to 75 mV at their edges. The cdac's own faults are described in the note on bottom plates at the start of track.
+The figures for the sample switch alone and for the cdac are in the design document, under results at the corners. The sample switch stays within the supply at tt and ss_cold. At ff_hot, where VDD itself is 1.32 V, its inverters overshoot the supply by up to 75 mV at their edges, far inside the kit's 1.6 V. The bootstrapped gate line against the VSS bodies of the VIN switches and the sample switch's cascode is a separate case over 1.6 V, in the note on the bootstrapped switches' body stress: this bench's figure counted only the gate and channel pairs. The cdac's own faults are described in the note on bottom plates at the start of track.

@@ -1,6 +1,6 @@
 # Bottom plates overshoot at the start of track
 
-The terminal-pair check of the dac bench found two faults in the cdac side that were not in the sample switch. Both are fixed, and the cdac now stays within 1.32 V at tt and ss_cold. At ff_hot a smaller fault of the fix remains, the header node kicked below ground (1.42 V across MHEAD); the figures are in the sampling and DAC design document, under results at the corners.
+The terminal-pair figure of the dac bench found two faults in the cdac side that were not in the sample switch. The bench judged them against the top of the supply range, 1.32 V; the kit's rating for every terminal pair is 1.6 V. Both are fixed, and the cdac's gate and channel pairs now stay within the supply at tt and ss_cold (dac bench on the schematic at commit 2cd470e). At ff_hot a smaller fault of the fix remains, the header node kicked below ground (1.42 V across MHEAD, inside the 1.6 V rating); the figures are in the sampling and DAC design document, under results at the corners.
 
 | Fault | Worst run | Peak before the fix |
 |---|---|---|
@@ -11,7 +11,7 @@ The terminal-pair check of the dac bench found two faults in the cdac side that 
 
 At the start of track every bottom plate moves from its reference to vin, and the top plate was held at VCM only through the 4 um top switch (about 350 ohm plus the 50 ohm source, 2.6 ns with 6.6 pF), which is as slow as the plates themselves. Groups that step by 0.8 V lifted the top plate, and the top plate lifted the plates that were already at vin. With vin at 1.0 V those plates float: their reference switches are open, and their VIN switches conduct only once the gate line is a threshold above vin, that is after the boost. In the dac bench the code before the first track is 255, so groups 512 and 256 and the dummy step up by 0.8 V, the top plate rose to 0.75 V at tt, and the plate of group 128 reached 1.42 V while its VREFN switch had its gate at 0 V. At ss_cold the plate reached 1.56 V, and its VREFP switch's drain was forward biased by 0.48 V against the n-well.
 
-A stiff top plate alone does not cure it. A 12 um top switch, and later a 16 um switch on only at the start of track, kept the plates within 1.32 V, but then the plates of groups 512 and 256 were no longer lifted with the top plate and lagged the boosted gate line: their VIN switches reached 1.41 V and 1.47 V gate to plate at tt. The 16 um switch also moved the top plate by 0.36 LSB in 400 ns through its leakage at ff_hot (0.07 LSB before). A stack of two 24 um devices still gave 0.22 LSB, because the top plate at 0.1 V already gives the single switch a negative gate-source voltage, so the stack gains little. A stack also stores charge on its middle node: with two 12 um devices the top plate drifted by 0.12 LSB in 400 ns at tt with vin 0.2 V (0.008 LSB before), as the middle node followed the top plate's step through the off devices.
+A stiff top plate alone does not cure it. A 12 um top switch, and later a 16 um switch on only at the start of track, kept the plates within the supply, but then the plates of groups 512 and 256 were no longer lifted with the top plate and lagged the boosted gate line: their VIN switches reached 1.41 V and 1.47 V gate to plate at tt. The 16 um switch also moved the top plate by 0.36 LSB in 400 ns through its leakage at ff_hot (0.07 LSB before). A stack of two 24 um devices still gave 0.22 LSB, because the top plate at 0.1 V already gives the single switch a negative gate-source voltage, so the stack gains little. A stack also stores charge on its middle node: with two 12 um devices the top plate drifted by 0.12 LSB in 400 ns at tt with vin 0.2 V (0.008 LSB before), as the middle node followed the top plate's step through the off devices.
 
 Two changes together fix it:
 
