@@ -6,9 +6,17 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; se
 CELLS := comparator phase_detector charge_pump sample_switch cdac
 PYTHON ?= python3
 
-.PHONY: all netlist cosim test clean convert crossings layout kit_rules flow plots
+.PHONY: all netlist cosim test clean convert crossings layout kit_rules flow plots requirements
 
 all: netlist cosim synth layout
+
+# the Python packages that argot/ and tests/ import, installed again when the list changes
+requirements: build/requirements.stamp
+
+build/requirements.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p build
+	touch $@
 
 netlist: $(CELLS:%=build/netlist/%.spice)
 
@@ -31,7 +39,7 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@test -f $@ || { tail build/layout/$*.log; exit 1; }
 
 # the project's own measure of LU.b and the wide-metal spacing rules on the drawn core
-kit_rules: build/layout/core.gds
+kit_rules: requirements build/layout/core.gds
 	$(PYTHON) -m argot.kit_rules build/layout/core.gds --cell core
 
 # the datasheet's picture of the core, committed with this rule
@@ -84,33 +92,48 @@ build/synth/argot_ctrl.v: rtl/argot_ctrl.sv
 FLOW_HOME ?= /opt/orfs/flow
 NUM_CORES ?= 2
 
-# the kit's stock flow on whatever rtl/argot_ctrl.sv holds, from a clean folder
-flow:
+# what argot/controller_power.py and argot/flow_report.py read of the flow
+FLOW_RUN := ihp-sg13g2/argot_ctrl/base
+FLOW_OUTPUTS := $(addprefix build/flow/results/$(FLOW_RUN)/,6_final.v 6_final.spef) \
+	build/flow/logs/$(FLOW_RUN)/5_2_route.log \
+	$(addprefix build/flow/reports/$(FLOW_RUN)/,5_route_drc.rpt 6_corner_slack.rpt)
+FLOW_SOURCES := rtl/argot_ctrl.sv $(wildcard flow/*)
+
+# the kit's stock flow on whatever rtl/argot_ctrl.sv holds, from a clean folder;
+# a failed run leaves none of its outputs, so the next make starts it again
+$(FLOW_OUTPUTS) &: $(FLOW_SOURCES)
 	rm -rf build/flow
 	mkdir -p build/flow
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
 		WORK_HOME=$(CURDIR)/build/flow FLOW_HOME=$(FLOW_HOME) NUM_CORES=$(NUM_CORES) finish \
-		> build/flow/flow.log 2>&1 || { tail -40 build/flow/flow.log; exit 1; }
+		> build/flow/flow.log 2>&1 || { tail -40 build/flow/flow.log; rm -f $(FLOW_OUTPUTS); exit 1; }
+	@for output in $(FLOW_OUTPUTS); do test -f $$output || { echo "the flow wrote no $$output"; rm -f $(FLOW_OUTPUTS); exit 1; }; done
+
+# the flow again, whether or not its sources changed
+flow:
+	rm -f $(FLOW_OUTPUTS)
+	$(MAKE) $(FLOW_OUTPUTS)
 
 # datasheet plots from the last sign-off run of signoff/argot.toml
-plots:
+plots: requirements
 	$(PYTHON) -m argot.plots build/signoff/argot --output doc
 
-test:
+test: requirements all $(FLOW_OUTPUTS)
 	$(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf build
 
-convert: all flow
-	signoff sim signoff/argot.toml adc_dc --corner tt
-	@grep '^point' build/signoff/argot.sim.adc_dc/spec/adc_dc/tt/post.log
+# the nominal converter alone; the converter offset row's mismatch samples are the sign-off's
+convert: requirements all $(FLOW_OUTPUTS)
+	signoff sim signoff/argot.toml adc_dc --corner tt --samples 0
+	@grep -E '^(point|code_error_lsb|power_uw)' build/signoff/argot.sim.adc_dc/spec/adc_dc/tt/post.log
 
 # each block's bench once at the two crossings, outside CI; each run's logs go to build/crossings/
 CROSSING_BENCHES := pump dac oc hold adc_dc
 CROSSING_CORNERS := ss_hv_cold ff_lv_hot
 
-crossings: all flow
+crossings: requirements all $(FLOW_OUTPUTS)
 	@rm -rf build/crossings
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 		mkdir -p build/crossings/$$bench.$$corner; \

@@ -134,16 +134,25 @@ modes with the tester's procedure (section Test modes).
 
 The project needs ngspice 45, xschem, Magic, Netgen, KLayout, Verilator, Yosys, OpenROAD, OpenSTA,
 Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME`, Python
-3 with NumPy, pytest, matplotlib and the klayout module, and `signoff`, the project's sign-off
-command. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off; SIGNOFF OPEN
-means that every failing item stands on the pending list, signoff/pending.
+3 with NumPy, pytest, matplotlib and the klayout module (requirements.txt), and `signoff`, the
+project's sign-off command. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed
+off; SIGNOFF OPEN means that every failing item stands on the pending list, signoff/pending.
+
+Two commands set up all they need on a fresh clone. `make test` installs the Python packages of
+requirements.txt with pip, netlists the xschem cells, builds the controller's d_cosim library,
+synthesises the controller, draws the layouts and runs the kit's stock flow on the controller, then
+runs the project's tests. `make convert` sets up the same, then runs the whole converter once on
+transistors at tt without mismatch and prints its 16 codes, its code error and its power. Each step
+runs again only when its sources change: the pip install when requirements.txt does, the flow when
+rtl/argot_ctrl.sv or a file in flow/ does. A second `make test` runs the tests alone.
 
 | Command | What it does |
 |---|---|
-| `make all` | netlists the xschem cells, builds the controller's d_cosim library and synthesises the controller with Yosys |
-| `make convert` | runs the whole converter on transistors at tt and prints its 16 codes |
-| `make flow` | runs the kit's stock OpenROAD flow on argot_ctrl into build/flow |
-| `make test` | runs the project's own tests |
+| `make all` | netlists the xschem cells, builds the controller's d_cosim library, synthesises the controller with Yosys and draws the layouts |
+| `make convert` | sets up what it lacks, runs the whole converter on transistors at tt without mismatch and prints its 16 codes, code error and power |
+| `make flow` | runs the kit's stock OpenROAD flow on argot_ctrl into build/flow, even when its sources are unchanged |
+| `make test` | sets up what it lacks, then runs the project's own tests |
+| `make requirements` | installs the Python packages of requirements.txt with pip |
 | `make plots` | draws the datasheet's plots into doc/ from the last run of `signoff run signoff/argot.toml` |
 | `python3 -m argot.estimator RECORD [--noise-mv NOISE]` | the tester-side estimator: offset in units of comparator noise from a TM_SHORT record |
 | `python3 -m argot.kit_rules LAYOUT.gds` | measures LU.b and the wide-metal spacing rules on a drawn layout |
@@ -152,4 +161,4 @@ means that every failing item stands on the pending list, signoff/pending.
 | `make layout` | draws the leaves and the core with Magic into build/layout |
 | `make kit_rules` | measures LU.b and the wide-metal spacing rules on the drawn core |
 | `make crossings` | runs the pump, dac, oc, hold and converter benches at the two crossings, outside CI |
-| `bash .ci/run` | what CI runs: build, sign-off, tests |
+| `bash .ci/run` | what CI runs: the tools it lacks from Debian's packages, build, flow, sign-off, tests |
