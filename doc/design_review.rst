@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before circuit work against the specification and the locked limits, and a
 second review added three cases. Rows 13 to 19 come from the review of the first landing, read from
-its netlists, benches and waveforms on the schematic. Each row gives the failing case, its severity, the fix or the
+its netlists, benches and waveforms on the schematic. Rows 20 to 30 come from the review of the drawn
+core, the model, the tester and the flow, run on the extracted core at commit 0c7e602. Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A row whose test belongs to later work says
 "not yet run".
 
@@ -198,3 +199,84 @@ reason for none, and the test or run that covers it. A row whose test belongs to
      - Fixed. The test deck also converts 204, 240 and 768 and reads the DAC code after each of
        the ten trials.
      - controller co-simulation tests (tests/test_controller_cosim.py)
+   * - 20
+     - On unseen seeds 31 to 60 at ff_hot the static residual is 0.28 mV rms and 0.61 mV worst, and
+       one sample's residual plus 3 sigma of frozen noise is 1.024 mV, over the 1 mV limit. The
+       phase detector's input thresholds against slow edges set the residual.
+     - blocker
+     - Not fixed yet: a chopper ahead of the detector is the next step of the plan's work order.
+     - residual_offset row, samples 1 to 30 at every corner; seeds 31 to 60 are not yet run in
+       the project
+   * - 21
+     - At ff_hot, mismatch seeds 1 to 6 drift 0.31, 0.10, 0.37, 0.64, 0.12 and 0.30 mV through
+       the hold, seed 4 over the 0.4 mV limit; one body rises while the other falls.
+     - blocker
+     - Not fixed yet: guarded precharge switches are the next step of the plan's work order. The
+       locked hold_drift row takes the six samples and stands on the pending list.
+     - hold_drift row, 6 samples at ff_hot, in the project's configuration (pending:
+       hold_drift)
+   * - 22
+     - The sample switch's cascode and the cdac's VIN switches see 2.10 V to their VSS bodies at
+       ff_hot, over the kit's 1.6 V, and no row reads the sampling switches or the cdac.
+     - major
+     - Not fixed yet: bodies off VSS and a stress row over the sampling switches and the cdac are
+       the next step of the plan's work order.
+     - pending: sampling_switch_stress; no row yet
+   * - 23
+     - The dac and cdac-weights decks load each top plate with a small PMOS and 20 fF instead of
+       the comparator's input device and its extracted wire, 10 to 22 fF a side short.
+     - major
+     - Not fixed yet: loading both decks with the extracted core's input belongs to the next step.
+     - not yet run
+   * - 24
+     - The model's block decks and the converter draw their own mismatch, so one seed is three
+       different parts.
+     - minor
+     - Not fixed yet; belongs to the next step.
+     - not yet run
+   * - 25
+     - The drawn charge pump is not mirrored; its extracted tail nets differ by 2.8 to 14%.
+     - minor
+     - Not fixed yet: mirroring the pump's tails and routing its step lines twice belongs to the
+       next step.
+     - not yet run
+   * - 26
+     - On a fresh clone `make test` fails without pytest and the flow's output, and `make convert`
+       reruns the whole flow and two mismatch samples.
+     - major
+     - Fixed. One requirements file; `make test` and `make convert` set up the packages, the
+       build and the flow's outputs, each only when out of date; `make convert` runs the nominal
+       converter alone.
+     - the README's two commands on a fresh clone with an empty HOME (README, Set-up)
+   * - 27
+     - One CI run costs about 310 core-minutes on idle cores and took 6746 s of its 7200 s limit.
+     - blocker
+     - Fixed within the plan's CPU section: the planted cdac fault reruns one model run at tt; the
+       noise row runs its own deck; a shorter redundant trip search; a quiet hold steps longer;
+       raw files are deleted once read; the converter and modes decks step with xtrtol 5 after a
+       recorded comparison.
+     - CPU table of the README, from the clean-clone CI run it names
+   * - 28
+     - The estimator crashes on a binary record, accepts an infinite noise, rejects a trailing
+       blank line and exits 0 for an estimate and for a sign alone.
+     - major
+     - Fixed. A message with file and line and a non-zero status for every bad record and
+       argument, trailing white space accepted, a result line, and distinct statuses for an
+       estimate and a sign (estimator document). A test mode that steps the comparator's offset
+       is later work.
+     - estimator tests (tests/test_estimator.py)
+   * - 29
+     - Mutants of the stress pair loop, the converter's power sum and agreement, linearity's
+       acceptance, the estimator's range and noise, and the model's N-side kT/C passed every
+       test; the modes post typed in a residual bound from one run.
+     - major
+     - Fixed. A known-answer test for each, in both orders where a worst is picked; the modes
+       bound is read from the same run.
+     - `make test`
+   * - 30
+     - 200 TM_SHORT frames hold 2387 valid decisions, not 2386; three notes judged stress against
+       1.32 V instead of the kit's 1.6 V; two notes gave figures without their run; few comments
+       were bare labels.
+     - minor
+     - Fixed. A counting bench, corrected notes with their runs, comments as labels.
+     - counting bench in the controller tests; reading
