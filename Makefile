@@ -10,7 +10,7 @@ PYTHON ?= python3
 
 all: netlist cosim synth layout
 
-# the Python packages that argot/ and tests/ import, installed again when the list changes
+# Python packages
 requirements: build/requirements.stamp
 
 build/requirements.stamp: requirements.txt
@@ -38,11 +38,11 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
 	@test -f $@ || { tail build/layout/$*.log; exit 1; }
 
-# the project's own measure of LU.b and the wide-metal spacing rules on the drawn core
+# LU.b and wide-metal spacing checks
 kit_rules: requirements build/layout/core.gds
 	$(PYTHON) -m argot.kit_rules build/layout/core.gds --cell core
 
-# the datasheet's picture of the core, committed with this rule
+# committed datasheet picture
 doc/core_layout.png: build/layout/core.gds layout/png.py
 	$(PYTHON) layout/png.py build/layout/core.gds $@ 600 780
 
@@ -50,7 +50,7 @@ xschem/cdac.sch: xschem/cdac.py
 	$(PYTHON) xschem/cdac.py > $@
 
 # vlnggen names its library after the first .v source and exits 0 on failure;
-# ARGOT_STDCELL is left undefined here, so the clock gates are behavioural
+# without ARGOT_STDCELL the clock gates are behavioural
 COSIM_SOURCES := rtl/argot_ctrl.sv rtl/argot_ctrl_cosim.sv
 COSIM_OUTPUTS := digital_outputs analog_outputs
 
@@ -68,7 +68,7 @@ build/cosim/argot_ctrl_cosim.so: $(COSIM_SOURCES)
 
 STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-# ARGOT_STDCELL maps the clock gates onto the kit's sg13g2_lgcp_1
+# kit clock gates via ARGOT_STDCELL
 SYNTH_SCRIPT = read_liberty -lib $(STDCELL_LIB); \
 	read_slang -D ARGOT_STDCELL rtl/argot_ctrl.sv --top argot_ctrl; \
 	synth -flatten -top argot_ctrl; \
@@ -92,15 +92,14 @@ build/synth/argot_ctrl.v: rtl/argot_ctrl.sv
 FLOW_HOME ?= /opt/orfs/flow
 NUM_CORES ?= 2
 
-# what argot/controller_power.py and argot/flow_report.py read of the flow
+# flow outputs that argot reads
 FLOW_RUN := ihp-sg13g2/argot_ctrl/base
 FLOW_OUTPUTS := $(addprefix build/flow/results/$(FLOW_RUN)/,6_final.v 6_final.spef) \
 	build/flow/logs/$(FLOW_RUN)/5_2_route.log \
 	$(addprefix build/flow/reports/$(FLOW_RUN)/,5_route_drc.rpt 6_corner_slack.rpt)
 FLOW_SOURCES := rtl/argot_ctrl.sv $(wildcard flow/*)
 
-# the kit's stock flow on whatever rtl/argot_ctrl.sv holds, from a clean folder;
-# a failed run leaves none of its outputs, so the next make starts it again
+# stock flow from a clean folder; a failed run leaves no outputs, so make starts it again
 $(FLOW_OUTPUTS) &: $(FLOW_SOURCES)
 	rm -rf build/flow
 	mkdir -p build/flow
@@ -109,12 +108,12 @@ $(FLOW_OUTPUTS) &: $(FLOW_SOURCES)
 		> build/flow/flow.log 2>&1 || { tail -40 build/flow/flow.log; rm -f $(FLOW_OUTPUTS); exit 1; }
 	@for output in $(FLOW_OUTPUTS); do test -f $$output || { echo "the flow wrote no $$output"; rm -f $(FLOW_OUTPUTS); exit 1; }; done
 
-# the flow again, whether or not its sources changed
+# forced flow rerun
 flow:
 	rm -f $(FLOW_OUTPUTS)
 	$(MAKE) $(FLOW_OUTPUTS)
 
-# datasheet plots from the last sign-off run of signoff/argot.toml
+# datasheet plots
 plots: requirements
 	$(PYTHON) -m argot.plots build/signoff/argot --output doc
 
@@ -124,12 +123,12 @@ test: requirements all $(FLOW_OUTPUTS)
 clean:
 	rm -rf build
 
-# the nominal converter alone; the converter offset row's mismatch samples are the sign-off's
+# nominal converter alone
 convert: requirements all $(FLOW_OUTPUTS)
 	signoff sim signoff/argot.toml adc_dc --corner tt --samples 0
 	@grep -E '^(point|code_error_lsb|power_uw)' build/signoff/argot.sim.adc_dc/spec/adc_dc/tt/post.log
 
-# each block's bench once at the two crossings, outside CI; each run's logs go to build/crossings/
+# crossing runs outside CI
 CROSSING_BENCHES := pump dac oc hold adc_dc
 CROSSING_CORNERS := ss_hv_cold ff_lv_hot
 

@@ -7,7 +7,7 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-# the routed design of make flow, with the final extraction's parasitics
+# routed design and parasitics
 ROUTED = ROOT / 'build' / 'flow' / 'results' / 'ihp-sg13g2' / 'argot_ctrl' / 'base'
 NETLIST = ROUTED / '6_final.v'
 PARASITICS = ROUTED / '6_final.spef'
@@ -24,7 +24,7 @@ class PowerError(Exception):
 
 
 def read_record(path):
-    # input changes as {port: [(time_fs, value)]}, and the record's end
+    # changes as {port: [(time_fs, value)]}, and the end
     try:
         text = Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
@@ -74,8 +74,7 @@ def read_record(path):
 
 
 def clock_period_ns(changes, path):
-    # OpenSTA takes the clock pins' activity from the clock it is given, not
-    # from the VCD, so the clock is defined from the record
+    # OpenSTA takes clock activity from the clock it is given, not from the VCD
     rises = [time for time, value in changes['clk'] if value == '1']
     if len(rises) < 3:
         raise PowerError(f'{path}: the clock has {len(rises)} rising edges')
@@ -88,7 +87,7 @@ def clock_period_ns(changes, path):
 
 
 def testbench(changes, end_fs, dump):
-    # recorded input changes, rounded to ps
+    # input changes rounded to ps
     events = sorted((time, port, value) for port, values in changes.items()
                     for time, value in values)
     lines = ['`timescale 1ps/1ps', 'module replay;']
@@ -143,8 +142,8 @@ exit
 
 
 def floating(driver, netlist_text):
-    # a port or an output pin that the netlist connects to nothing, such as an
-    # unused input or a clock tree's dummy load, has no net to extract
+    # an unconnected port or output pin, such as an unused input or a clock tree's dummy
+    # load, has no net to extract
     if '/' in driver:
         instance, pin = driver.rsplit('/', 1)
         cell = re.search(rf'^\s*\w+\s+{re.escape(instance)}\s*\((.*?)\);', netlist_text,

@@ -21,7 +21,7 @@ def read(path):
 
 
 def route_violations(log, drc_report):
-    # the router's last iteration, then the antenna check that follows it
+    # last iteration and antenna check
     counts = list(re.finditer(r'^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$', log, re.MULTILINE))
     if not counts:
         raise FlowReportError('the route log has no DRT-0199 violation count')
@@ -40,8 +40,7 @@ def route_violations(log, drc_report):
 
 
 def corner_slacks(report):
-    # worst slack of each corner and delay, from 'corner NAME max|min' sections
-    # of full report_checks paths
+    # per-corner worst slacks
     headings = list(re.finditer(r'^corner (\S+) (max|min)$', report, re.MULTILINE))
     if not headings:
         raise FlowReportError('the slack report has no corner sections')

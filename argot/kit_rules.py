@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-# gds layer and datatype, from the kit layer properties
+# kit gds layer and datatype
 ACTIVE = (1, 0)
 NSD_BLOCK = (7, 21)
 METAL1 = (8, 0)
@@ -21,7 +21,7 @@ DIGISUB = (60, 0)
 METAL5 = (67, 0)
 TOPMETAL2 = (134, 0)
 
-# kit layer names, to catch a file whose layer names disagree with the numbers
+# kit layer names
 LAYER_NAMES = {
     ACTIVE: "Activ.drawing",
     NSD_BLOCK: "nSD.block",
@@ -41,9 +41,8 @@ LAYER_NAMES = {
 # LU.b limit in um
 LATCHUP_DISTANCE = 20.0
 
-# Vertices of the disk used to grow the substrate ties. The disk is drawn
-# around the circle with edges facing the axes, so reach is exact along the
-# axes and overstated by at most 0.008 % (1.5 nm at 20 um) on diagonals.
+# tie growth disk, drawn around the circle with edges facing the axes: exact along
+# the axes, at most 0.008 % (1.5 nm at 20 um) over on diagonals
 DISK_VERTICES = 256
 
 # The kit deck calls a run "more than" a figure when the projection reaches the figure plus 1 nm.
@@ -69,9 +68,8 @@ class WideRule:
     exclude: tuple = None
 
 
-# Figures as in the kit deck. "Wide" is the part that survives shrinking and
-# regrowing by half the width, so a line of exactly the width is not wide.
-# TM2.bR is a recommended rule in the kit and skips inductor areas.
+# Figures as in the kit deck. "Wide" is what survives shrinking and regrowing by half the
+# width, so a line of exactly the width is not wide. TM2.bR is a recommended rule in the kit and skips inductor areas.
 WIDE_METAL_RULES = (
     WideRule("M1.e", "Metal1", METAL1, 0.22, 0.3, 1.0),
     WideRule("M1.f", "Metal1", METAL1, 0.6, 10.0, 10.0),
@@ -167,7 +165,7 @@ def reach(ties, radius):
 
 
 def substrate_areas(layout, cell):
-    # derivations as in the kit deck
+    # kit deck derivations
     active = shapes(layout, cell, ACTIVE)
     nwell = shapes(layout, cell, NWELL)
     digisub = shapes(layout, cell, DIGISUB)
@@ -190,7 +188,7 @@ def worst_distance(area, ties, low=0):
     anchor = min((polygon.bbox().center() for polygon in ties.each()),
                  key=lambda point: point.distance(box.center()))
     high = int(math.ceil(max(anchor.distance(corner) for corner in corners))) + 2
-    # only ties within reach of the area can be the nearest
+    # ties within reach only
     near = ties.interacting(db.Region(box.enlarged(high, high)))
     while high - low > 1:
         middle = (low + high) // 2

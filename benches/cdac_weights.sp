@@ -3,7 +3,7 @@ cdac weights: both sides sampled at mid-scale, then each group stepped alone wit
 .param vin=0.6 vr={vrefp - vrefn}
 .param t_track=134n t_sample=176n t_first=300n slot=80n
 
-* supplies and bench sources through 50 ohm
+* supplies and 50 ohm sources
 vdd vdd 0 {vdd}
 vvin vin_source 0 {vin}
 rvin vin_source vin 50
@@ -14,22 +14,20 @@ rrefn vrefn_source vrefn 50
 vvcm vcm_source 0 {vcm}
 rvcm vcm_source vcm 50
 
-* each pulse source drives one CMOS inverter, so the block sees real edges
+* inverter drivers for real edges
 .subckt driver in out vdd
 xp out in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xn out in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 .ends
 
-* the operating point is a hold: both switches open, bottom plates on the references
+* operating point in hold
 vsample sample_in 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 {t_sample} 0 {t_sample + 0.1n} {vdd})
 xsample sample_in sample vdd driver
 vtrack track_in 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 {t_track} 0 {t_track + 0.1n} {vdd})
 xtrack track_in track vdd driver
 
-* background code 511 on both sides, with each side's dummy at its tie (P low, N high), so the
-* MSB steps up and every other group steps down: the top plates stay within 0.1 to 0.7 V, where
-* no top-switch junction conducts. In slot k group k steps to its other reference and back; level
-* is the bit outside the slot.
+* code 511 with each dummy at its tie (P low, N high) keeps the top plates within 0.1 to
+* 0.7 V, where no top-switch junction conducts; level is the bit outside the slot
 .subckt stepper in vdd start=0 slot=80n level=0
 vstep step 0 pwl(0 {vdd*(1 - level)} {start} {vdd*(1 - level)} {start + 0.1n} {vdd*level}
 + {start + slot/2} {vdd*level} {start + slot/2 + 0.1n} {vdd*(1 - level)})
@@ -59,30 +57,30 @@ xn1 n1 vdd stepper start={t_first + 8*slot} slot={slot} level=1
 xn0 n0 vdd stepper start={t_first + 9*slot} slot={slot} level=1
 xndummy ndummy vdd stepper start={t_first + 10*slot} slot={slot} level=1
 
-* the two sides as in argot, each with its own sample switch
+* both sides as in argot
 xss_p vin sample gate_p vdd 0 sample_switch
 xss_n vin sample gate_n vdd 0 sample_switch
 xdac_p top_p vin gate_p sample track p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pdummy vcm vrefp vrefn vdd 0 cdac
 xdac_n top_n vin gate_n sample track n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 ndummy vcm vrefp vrefn vdd 0 cdac
 
-* comparator input on each top plate: 20 fF estimated wiring and device load, plus its 4 um PMOS gate
+* comparator wiring and input gates
 ccomparator_p top_p 0 20f
 xinput_p vdd top_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 ccomparator_n top_n 0 20f
 xinput_n vdd top_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 
-* ac probes of the floating top plates in the hold at the operating point, for kT/C
+* top-plate probes for kT/C
 iprobe_p 0 top_p dc 0 ac 1
 iprobe_n 0 top_n dc 0 ac 1
 
-* the floating top plates need a dc path at the operating point; 1 Tohm draws at most 1.3 pA
+* dc path for the floating top plates; 1 Tohm draws at most 1.3 pA
 .options rshunt=1e12
 .save v(top_p) v(top_n) v(vrefp) v(vrefn) v(vin) v(vcm)
 
 .csparam t_first={t_first} slot={slot} vr={vr} vin_level={vin} hold_at={t_first - 1n} stop={t_first + 11*slot + 1n}
 
 .control
-* each side's total top-plate capacitance, from its impedance at 1 MHz
+* top-plate capacitance at 1 MHz
 ac lin 1 1meg 1meg
 let ctop_p_ff = 1e15/(2*pi*1e6*mag(v(top_p)))
 let ctop_n_ff = 1e15/(2*pi*1e6*mag(v(top_n)))
@@ -94,8 +92,7 @@ meas tran top_n_hold find v(top_n) at=$&hold_at
 let sampled_v = vin_level
 print top_p_hold top_n_hold sampled_v
 
-* weight of a group: its top-plate step over the step of its bottom plate, less half the top
-* plate's drift over the slot, which is the junction leakage in the 40 ns before the step is read
+* weight less half the slot's drift: junction leakage in the 40 ns before the read
 let k = 0
 foreach group 512 256 128 64 32 16 8 4 2 1 dummy
   let before = t_first + k*slot - 1n
@@ -107,7 +104,7 @@ foreach group 512 256 128 64 32 16 8 4 2 1 dummy
   meas tran n_before find v(top_n) at=$&before
   meas tran n_after find v(top_n) at=$&after
   meas tran n_next find v(top_n) at=$&next
-  * the MSBs and the P dummy step up, every other group steps down
+  * MSB and P dummy step up
   let sign_p = -1
   let sign_n = -1
   if k = 0

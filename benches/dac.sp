@@ -6,7 +6,7 @@ dac settling: one sample_switch and one cdac side, MSB-heavy code after two trac
 .param t_hold={t_code - 1n} t_settle={t_code + period/2} t_final={t_settle + 400n}
 .param lsb_side={0.8/1024}
 
-* top-plate load beyond the array: the comparator estimate below plus the cdac's own wire load and top switch
+* top-plate load beyond the array: comparator below, cdac wiring and top switch
 .param cpar=127f
 .param carray={1024*6.32f}
 
@@ -22,7 +22,7 @@ dac settling: one sample_switch and one cdac side, MSB-heavy code after two trac
 .param b0={code - 2*floor(code/2)}
 .param high_units={512*b9 + 256*b8 + 128*b7 + 64*b6 + 32*b5 + 16*b4 + 8*b3 + 4*b2 + 2*b1 + b0}
 
-* supplies and bench sources through 50 ohm
+* supplies and 50 ohm sources
 vdd vdd 0 {vdd}
 vvin vin_source 0 {vin}
 rvin vin_source vin 50
@@ -33,7 +33,7 @@ rrefn vrefn_source vrefn 50
 vvcm vcm_source 0 {vcm}
 rvcm vcm_source vcm 50
 
-* controls: each pulse source drives one CMOS inverter, so the block sees real edges
+* inverter drivers for real edges
 .subckt driver in out vdd
 xp out in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xn out in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
@@ -44,7 +44,7 @@ xsample sample_in sample vdd driver
 vtrack track_in 0 pwl(0 0 {t_track} 0 {t_track + 100p} {vdd})
 xtrack track_in track vdd driver
 
-* each bit holds its complement until the code edge, then the code
+* complement until the code edge
 vb9 b9_in 0 pwl(0 {vdd*b9} {t_code} {vdd*b9} {t_code + 100p} {vdd*(1 - b9)})
 vb8 b8_in 0 pwl(0 {vdd*b8} {t_code} {vdd*b8} {t_code + 100p} {vdd*(1 - b8)})
 vb7 b7_in 0 pwl(0 {vdd*b7} {t_code} {vdd*b7} {t_code + 100p} {vdd*(1 - b7)})
@@ -66,20 +66,19 @@ xb2 b2_in b2 vdd driver
 xb1 b1_in b1 vdd driver
 xb0 b0_in b0 vdd driver
 
-* P side: dummy low
+* P-side dummy low
 vdummy dummy_in 0 {vdd}
 xdummy dummy_in dummy vdd driver
 
 xswitch vin sample gate vdd 0 sample_switch
 xdac top vin gate sample track b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 dummy vcm vrefp vrefn vdd 0 cdac
 
-* comparator input: 20 fF estimated wiring and device load, plus its 4 um PMOS input gate
+* comparator wiring and input gate
 ccomparator top 0 20f
 xinput vdd top vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 
 .options method=gear reltol=1e-4
-* the operating point fails at ss_cold with vin 0.2 V without a shunt; 1 Tohm draws at most
-* 1.3 pA from any node
+* no operating point at ss_cold, vin 0.2 V, without a shunt; 1 Tohm draws at most 1.3 pA
 .options rshunt=1e12
 .save v(top) v(gate) v(vin) v(sample) v(track) v(vdd) v(vrefp) v(vrefn) v(vcm)
 .save v(b9) v(b8) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(dummy)
@@ -111,11 +110,11 @@ meas tran top_final find v(top) at=$&t_final
 let gate_vin = v(gate) - v(vin)
 meas tran gate_drive find gate_vin at=$&t_hold
 
-* gate line when the first reference switches of the code close
+* gate line as switches close
 meas tran gate_at_vrefp find v(gate) when v(xdac.pgate512)=$&half fall=1
 meas tran gate_at_vrefn find v(gate) when v(xdac.ngate128)=$&half rise=1
 
-* gate line when the reference switches of the code before track open
+* gate line as switches open
 meas tran gate_at_vrefp_open find v(gate) when v(xdac.pgate128)=$&half rise=1
 meas tran gate_at_vrefn_open find v(gate) when v(xdac.ngate512)=$&half fall=1
 
@@ -125,9 +124,7 @@ let static_error_lsb = abs(top_final - top_ideal)/lsb_side
 let top_v = top_settle
 print top_ideal settle_error_lsb static_error_lsb top_v
 
-* terminal-pair stress over the whole run. Each table row is name, drain, gate, source, body and
-* 1 for NMOS or -1 for PMOS. Gate-source, gate-drain and drain-source make max_stress_v; the body
-* junctions make junction_reverse_v and junction_forward_v.
+* stress rows: name, drain, gate, source, body, then 1 for NMOS or -1 for PMOS
 define larger(a, b) (a + b + abs(a - b))/2
 define pair(a, b) vecmax(abs(a - b))
 let stress = 0
@@ -170,7 +167,7 @@ foreach word b9 512 b8 256 b7 128 b6 64 b5 32 b4 16 b3 8 b2 4 b1 2 b0 1 dummy du
       set prefix = xdac.
     end
 
-    * shared cdac devices and the sample switch
+    * shared devices and sample switch
     if $shared eq 0
       set group = ""
       set table = ( xdac.mpdelay1 v(xdac.delay1) v(sample) v(vdd) v(vdd) -1 )

@@ -18,7 +18,7 @@ rvcm cm vcm_r 50
 vinp inp inp_r {offset/2}
 vinn inn_r inn {offset/2}
 
-* refresh frame: pre in cycles 0 to 4, cal in 5 to 10; the run stops after the second cal cycle
+* refresh frame, stopped after two cal cycles
 vclk clkn 0 pulse(0 1 '0.5*tclk' {edge} {edge} '0.5*tclk-edge' {tclk})
 ven en 0 pwl(0 0 '5*tclk' 0 '5*tclk+edge' 1 '11*tclk' 1 '11*tclk+edge' 0 '12*tclk' 0 '12*tclk+edge' 1)
 beval evaln 0 v='vdd*(1-v(clkn)*v(en))'
@@ -27,7 +27,7 @@ vpre pren 0 pwl(0 0 '5*tclk' 0 '5*tclk+edge' {vdd})
 xdrive_eval eval evaln vdd vss driver
 xdrive_cal cal caln vdd vss driver
 xdrive_pre pre pren vdd vss driver
-* pump steps to 1/2, 1/3 and 1/4 in cycles 8, 9 and 10
+* pump at 1/2, 1/3 and 1/4 in cycles 8 to 10
 vfull fulln 0 pwl(0 0 '8*tclk' 0 '8*tclk+edge' {vdd} '11*tclk' {vdd} '11*tclk+edge' 0)
 vhalf halfn 0 pwl(0 0 '9*tclk' 0 '9*tclk+edge' {vdd} '11*tclk' {vdd} '11*tclk+edge' 0)
 vthird thirdn 0 pwl(0 0 '10*tclk' 0 '10*tclk+edge' {vdd} '11*tclk' {vdd} '11*tclk+edge' 0)
@@ -36,8 +36,8 @@ xdrive_half pump_half halfn vdd vss driver
 xdrive_third pump_third thirdn vdd vss driver
 
 xcore inp inn vcm_r eval cal pre pump_full pump_half pump_third dec bp bn vdd vss core
-* stand-in for the n-well to substrate junctions of the two bodies: the kit has no plain n-well
-* diode, and its ddnwpsub models that junction by area and perimeter; each drawn well is 7.64 x 3.78 um
+* each body's well junction, as ddnwpsub of the drawn 7.64 x 3.78 um well; the kit has no
+* plain n-well diode
 xwell_p bp vss ddnwpsub w=7.64u l=3.78u
 xwell_n bn vss ddnwpsub w=7.64u l=3.78u
 * controller input buffer

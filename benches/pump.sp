@@ -1,13 +1,10 @@
 ARGOT charge pump: delivered charge against pulse-width difference
-* one pulse pair into the pump with its storage capacitors, UP wider than DN by skew; the body
-* difference after the pair, less that of equal pulses, is the charge that the loop acts on
 
-* the body difference after 5 ps is about 150 uV on 1.1 V: at reltol 1e-4 the 5 ps slope read 40% high,
-* and it settles within 1% at 3e-7
+* 5 ps gives about 150 uV on 1.1 V: reltol 1e-4 read that slope 40% high, 3e-7 is within 1%
 .options reltol=3e-7 vntol=3e-9
 
 .param tclk=83.333n edge=20p
-* dn lasts the common part of the detector's pulses; up is longer by skew
+* detector's common pulse, up wider by skew
 .param common=220p skew=0
 
 .subckt driver y a vdd vss
@@ -20,13 +17,13 @@ vss vss 0 0
 vcm cm 0 {vcm}
 rvcm cm vcm_r 50
 
-* precharge until 10 ns, then cal, so the mirror settles as in the first cancellation cycle
+* precharge to 10 ns, then cal, so the mirror settles as in the first cycle
 vcal caln 0 pwl(0 {vdd} 10n {vdd} '10n+edge' 0)
 vpre pren 0 pwl(0 0 10n 0 '10n+edge' {vdd})
 xdrive_cal cal caln vdd vss driver
 xdrive_pre pre pren vdd vss driver
 
-* pulses start at 0.5 tclk plus 10 ns, as the first evaluation would
+* first evaluation's timing
 .param start='10n+0.5*tclk'
 vupn upn 0 pwl(0 {vdd} {start} {vdd} 'start+edge' 0 'start+common+skew' 0 'start+common+skew+edge' {vdd})
 vdnn dnn 0 pwl(0 {vdd} {start} {vdd} 'start+edge' 0 'start+common' 0 'start+common+edge' {vdd})
@@ -35,7 +32,7 @@ xdrive_dn dn dnn vdd vss driver
 
 * full pump current
 xpump up dn cal pre vcm_r bp bn vdd vdd vdd vdd vss charge_pump
-* storage as in the core, and its wire loads
+* core storage and wire loads
 xstore_p1 bp vdd cap_cmim w=28.3u l=28.3u m=1
 xstore_p2 bp vdd cap_cmim w=28.3u l=28.3u m=1
 xstore_p3 bp vdd cap_cmim w=28.3u l=28.3u m=1
@@ -51,7 +48,7 @@ cwire_n bn vss 5f
 
 .control
 save v(bp) v(bn)
-* skew 0 is the pair of equal pulses
+* skew 0 for equal pulses
 foreach skew 0 5 10 20 50
   alterparam skew={$skew}p
   reset
@@ -64,7 +61,7 @@ foreach skew 0 5 10 20 50
   set split_$skew = "$&split"
 end
 
-* body difference per ps of skew, in uV, less that of equal pulses
+* slopes in uV per ps
 let offset_uv = $split_0
 let slope_5ps_uv = ($split_5 - $split_0)/5
 let slope_10ps_uv = ($split_10 - $split_0)/10

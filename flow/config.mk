@@ -4,9 +4,8 @@ export PLATFORM = ihp-sg13g2
 
 ARGOT_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
-# ARGOT_STDCELL keeps the kit's sg13g2_lgcp_1 in argot_clock_gate, as in make
-# synth. The platform's don't-use list only keeps the tools from choosing that
-# cell; the six instances reach the routed netlist unchanged, their enables timed.
+# ARGOT_STDCELL keeps the kit's sg13g2_lgcp_1, as in make synth; the don't-use list only
+# keeps the tools from choosing it; the six instances reach the routed netlist unchanged
 export VERILOG_FILES = $(ARGOT_ROOT)/rtl/argot_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_DEFINES = -DARGOT_STDCELL
@@ -25,8 +24,8 @@ export PLACE_DENSITY = 0.6
 # Liberty's fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
-# At 12 MHz the tree's own power counts, not its delay: sg13g2_buf_4 gave
-# the controller 3.6 uW more than sg13g2_buf_1 on the same record.
+# at 12 MHz the tree's power counts, not its delay: sg13g2_buf_4 gave the controller
+# 3.6 uW more than sg13g2_buf_1 on the same record
 export CTS_BUF_LIST = sg13g2_buf_1
 
 export HOLD_SLACK_MARGIN = 0.1

@@ -12,17 +12,15 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -clock_fall -max 30 [get_ports dec]
 set_input_delay -clock clk -clock_fall -min 0 [get_ports dec]
 
-# test-mode pins from the tester, sampled at frame boundaries
+# test-mode pins from the tester
 set_input_delay -clock clk -max 20 [get_ports {tm_raw tm_short}]
 set_input_delay -clock clk -min 0 [get_ports {tm_raw tm_short}]
 
-# rst_n clears its synchroniser at once and its release is resynchronised,
-# so the port has no timed path
+# rst_n clears at once and its release is resynchronised: no timed path
 set_false_path -from [get_ports rst_n]
 
-# Every output reaches the macro within 10 ns of the clock edge that
-# launches it, a quarter of the half period in which the DAC settles. track
-# is launched by both edges, so the budget is a delay, not an output delay.
+# outputs reach the macro within 10 ns of their launching edge, a quarter of the DAC's
+# half period; track is launched by both edges, so the budget is a delay, not an output delay
 set_max_delay 10 -from [get_clocks clk] -to [all_outputs]
 set_min_delay 0 -from [get_clocks clk] -to [all_outputs]
 

@@ -1,5 +1,4 @@
-# The stock reports give one worst slack over both corners, so the worst
-# paths of each corner are written after the final extraction.
+# the stock reports give one worst slack over both corners
 set report $::env(REPORTS_DIR)/6_corner_slack.rpt
 file delete $report
 
@@ -12,7 +11,7 @@ foreach corner $::env(CORNERS) {
   }
 }
 
-# the clock gates' enable checks, for the controller's flow document
+# clock gate enable checks
 set gates $::env(REPORTS_DIR)/6_gate_enables.rpt
 file delete $gates
 foreach corner $::env(CORNERS) {

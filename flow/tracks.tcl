@@ -1,5 +1,4 @@
-# The platform's tracks miss the cells' grid (0.48 um sites, 3.78 um rows),
-# which slows pin access; these follow it.
+# the platform's tracks miss the cells' grid (0.48 um sites, 3.78 um rows), slowing pin access
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }

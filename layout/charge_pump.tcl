@@ -15,13 +15,12 @@ set pairs {ta tb ta_full tb_full ta_half tb_half ta_third tb_third tp tn bp bn u
     upb dnb pm nm}
 
 
-# place a transistor; xa c, l or r puts its centre, left or right edge at x,
-# ya b or g its bottom or its first gate contact at y
+# xa c, l or r puts the centre, left or right edge at x; ya b or g the bottom or
+# first gate contact at y
 proc mos {name type w l nf xa x ya y cols gates sdch gch {options {}}} {
-    # below 0.6 um the generator's gate via comes within 0.22 of the diffusion vias,
-    # and on 0.13 um fingers its gate pads come within 0.18 of each other: these get
-    # their own gate via 0.15 further out; a narrow gate of 1 um or longer has its
-    # contact corners within 0.18 of the diffusion metal1 and gets its own contact too
+    # the generator's gate via comes within 0.22 of the diffusion vias below 0.6 um, and its
+    # gate pads within 0.18 on 0.13 um fingers: these get their own via 0.15 further out;
+    # narrow gates of 1 um or longer get their own contact, clear of the diffusion metal1
     set narrow [expr {$w < 0.6}]
     set ownvia [expr {$narrow || ($nf > 1 && $l < 0.3)}]
     set handgate [expr {$narrow && $l >= 1}]
@@ -52,7 +51,7 @@ proc mos {name type w l nf xa x ya y cols gates sdch gch {options {}}} {
         set cx [expr {$ox + [lindex $c 0]}]
         set cy [expr {$oy + [lindex $c 1]}]
         stub $net $sdch $cx $cy
-        # metal1 islands grown to 0.09 um2, away from the gate
+        # islands grown to 0.09 um2
         if {$narrow} {paint_um metal1 [expr {$cx - 0.15}] $cy [expr {$cx + 0.15}] [expr {$cy - 0.3 * $d}]}
     }
     if {[llength $gates] == 1} {set gates [lrepeat [llength $gatelist] $gates]}
@@ -70,7 +69,7 @@ proc mos {name type w l nf xa x ya y cols gates sdch gch {options {}}} {
         }
         if {$net ne "-"} {stub $net $gch $gx $gy}
     }
-    # the hand-drawn gate contact lies outside the generated cell
+    # hand-drawn contact outside the cell
     if {$handgate} {
         if {$d > 0} {set y1 [expr {$edge + 0.65}]} {set y0 [expr {$edge - 0.65}]}
     }
@@ -85,7 +84,7 @@ proc top_since {first} {
     return $top
 }
 
-# mirrored pair of rows, packed outwards from inner
+# mirrored rows from inner
 proc side_row {devices inner gap base ya sdch gch {options {}}} {
     set x $inner
     foreach d $devices {
@@ -106,12 +105,12 @@ set placed {}
 set track [dict create]
 set trunks {}
 
-# vss rail with its substrate ties
+# vss rail and ties
 set railw 1.2
 vss_rail
 
-# tail row: finger pairs on a shared vss column, mirror input at the axis, dummies at the ends;
-# centroids of ta and ta_full fall on the axis, ta_half's half a finger and ta_third's three fingers off it
+# tail row: centroids of ta and ta_full on the axis, ta_half's half a finger and
+# ta_third's three fingers off it
 set bar 1.8
 side_row {
     {R4_left R4_right sg13_lv_nmos 5.4 4 2 {rd vss@rail_vss rd} -}
@@ -123,7 +122,7 @@ side_row {
     {tail_left6 tail_right6 sg13_lv_nmos 6.4 4 2 {ta_full vss@rail_vss tb} -}
     {dummy_left dummy_right sg13_lv_nmos 6.4 4 1 {vss@rail_vss vss@rail_vss} -}
 } 0.11 0.22 $bar g ch1 - {topc 0 botc 1 viagate 0}
-# tail gate bar, rd; the mirror input's drains join it on metal1
+# rd gate bar
 set gy0 [expr {$bar - 0.105}]
 set gy1 [expr {$bar + 0.105}]
 paint_um metal1 [lindex [dict get $geometry tail_left6] 0] $gy0 [lindex [dict get $geometry tail_right6] 2] $gy1
@@ -142,7 +141,7 @@ foreach name {R4_left R4_right} {
 }
 set top [top_since 0]
 
-# channel 1: tail drains from below, nmos diffusions from above
+# channel 1 for diffusions
 set ch1 [expr {$top + 0.4}]
 set top [channel ch1 $ch1 {
     ta_full tb_full ta_half tb_half ta_third tb_third ta tb
@@ -153,7 +152,7 @@ paint_um psubdiff 1.0 [expr {$vss1 - 0.35}] [expr {$width - 1.0}] [expr {$vss1 +
 paint_um psc 1.2 [expr {$vss1 - 0.15}] [expr {$width - 1.2}] [expr {$vss1 + 0.15}]
 lappend trunks [list vss 0.6 {ch1 rail_vss} 0] [list vss [expr {$width - 0.6}] {ch1 rail_vss} 0]
 
-# nmos row: steering branches mirrored, shared logic in ten columns at the axis
+# nmos row
 set rown [expr {$top + 0.5}]
 set first [llength $placed]
 side_row {
@@ -182,15 +181,14 @@ foreach {k name w l nf cols gates} {
 }
 set top [top_since $first]
 
-# channel 2: nmos gates from below, pmos gates from above
+# channel 2 for gates
 set ch2 [expr {$top + 0.4}]
 set top [channel ch2 $ch2 {
     pump_full pump_half pump_third rt {upb dnb} lift guard
     {up dn} cal pre calb preb kick pred1 pred boost vcm
 }]
 
-# pmos row in one n-well with the vdd rail;
-# R2 and R3 take sixteen 4 um fingers, as the schematic's 32 of 2 um would reach the trunks
+# R2 and R3 as sixteen 4 um fingers: the schematic's 32 of 2 um would reach the trunks
 set rowp [expr {$top + 0.4}]
 side_row {
     {J1 J3 sg13_lv_pmos 1 0.13 1 {upb vdd@rail_vdd} up}
@@ -215,7 +213,7 @@ foreach p $placed {
     if {[lindex $p 1] < 0 || [lindex $p 3] > $width} {error "[lindex $p 0] outside the cell"}
 }
 
-# channel 3: pmos diffusions from below
+# channel 3 for pmos diffusions
 set ch3 [expr {$top + 0.4}]
 set top [channel ch3 $ch3 {
     {pm nm} {bp bn} {upb dnb} rd rt calb preb bx guard lf lift pred1 pred kn kick
@@ -225,7 +223,7 @@ vdd_rail $vddy
 paint_um nwell 0 [expr {$rowp - 0.4}] $width [expr {$vddy + $railw / 2 + 0.4}]
 set height [expr {$vddy + $railw / 2 + 1.0}]
 
-# metal3 trunks join a net's tracks across channels; top ones end on the top edge as ports
+# metal3 trunks and top ports
 proc trunk {net rel channels {port 0}} {
     lappend ::trunks [list $net [expr {$::axis + $rel}] $channels $port]
 }
@@ -255,8 +253,8 @@ trunk pump_full -41 {ch2} 1
 trunk pump_half -42.2 {ch2} 1
 trunk pump_third -43.4 {ch2} 1
 
-# small MIM capacitors over the outer tail units, top plate tab to the right;
-# the right group starts 0.3 off the grid to keep CD's vss via clear of a tail via on the rail
+# MIMs over the outer tail units; the right group starts 0.3 off the grid to keep CD's vss
+# via clear of a tail via on the rail
 set capy 4.0
 set landings {}
 foreach {start caps} {
@@ -282,7 +280,7 @@ foreach l $landings {
     paint_um metal4 [expr {$x - 0.15}] [expr {$capy - 0.25}] [expr {$x + 0.15}] [expr {$capy + 0.25}]
 }
 
-# checks of the painting rules used here
+# painting rule checks
 set segments [stub_segments]
 set stacks [trunk_stacks]
 set extent [extents [concat $segments $stacks]]
@@ -290,7 +288,7 @@ set conflicts [expr {[stub_conflicts $segments] + [stack_conflicts $segments $st
     + [track_conflicts $extent]}]
 puts "conflicts $conflicts"
 
-# metal first, vias last
+# metal before vias
 set cuts {}
 paint_tracks $extent
 paint_stubs $segments
@@ -311,7 +309,7 @@ foreach l $landings {
     if {$topplate} {paint_um via5 [expr {$x - 0.31}] [expr {$capy - 0.31}] [expr {$x + 0.31}] [expr {$capy + 0.31}]}
 }
 
-# port labels; signal pins on metal3 at the top edge
+# port labels
 set ports {}
 foreach t $trunks {
     lassign $t net x channels port

@@ -8,7 +8,7 @@ proc paint_um {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# shapes of a generated cell, read back from its .mag
+# shapes read from .mag
 proc shapes {def} {
     cellname filepath $def $::scratch
     writeall force $def
@@ -28,14 +28,14 @@ proc shapes {def} {
     return $result
 }
 
-# a kit device generated at the origin, and its shapes
+# kit device at the origin
 proc generated {name type w l nf options} {
     box 0um 0um 0um 0um
     magic::gencell sg13g2::$type $name w $w l $l nf $nf {*}$options
     return [shapes [instance list celldef $name]]
 }
 
-# bounding box of the drawn layers, or of the given ones only, less those in skip
+# bounding box of layers
 proc bounds {s {only {}} {skip {}}} {
     set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
     dict for {layer rects} $s {
@@ -50,7 +50,7 @@ proc bounds {s {only {}} {skip {}}} {
     return [list $x0 $y0 $x1 $y1]
 }
 
-# a trunk's via stacks down to each of its channels' tracks; returns the tracks' heights
+# trunk via stacks
 proc trunk_landings {net x channels} {
     set ys {}
     foreach ch $channels {
@@ -62,7 +62,7 @@ proc trunk_landings {net x channels} {
     return $ys
 }
 
-# contact columns as {x y}, rectangles merged by their centre line
+# contact column centres
 proc centres {rects} {
     set merged [dict create]
     foreach r $rects {
@@ -83,13 +83,13 @@ proc centres {rects} {
     return $list
 }
 
-# a net name may carry its own channel: vss@rail_vss
+# net@channel overrides the channel
 proc stub {net ch x y} {
     if {[regexp {^(.*)@(.*)$} $net -> n c]} {set net $n; set ch $c}
     lappend ::stubs [list $net $ch $x $y]
 }
 
-# one slot per group of nets, bottom to top; returns the channel's top
+# one slot per group
 proc channel {name base groups} {
     set k 0
     foreach group $groups {
@@ -104,7 +104,7 @@ proc tracky {ch net} {
     return [dict get $::track $ch $net]
 }
 
-# mirror names through ::pairs, in both the net and its channel
+# mirrored names via ::pairs
 proc swap {list} {
     set map [dict create]
     foreach {a b} $::pairs {dict set map $a $b; dict set map $b $a}
@@ -118,7 +118,7 @@ proc swap {list} {
     return $result
 }
 
-# checks of the painting rules used here: each returns its count of conflicts
+# painting rule checks
 proc stub_segments {} {
     set segments {}
     foreach s $::stubs {
@@ -165,7 +165,7 @@ proc stack_conflicts {segments stacks} {
     return $conflicts
 }
 
-# each net's reach along each channel
+# net extents per channel
 proc extents {items} {
     set extent [dict create]
     foreach s $items {
@@ -180,7 +180,7 @@ proc extents {items} {
     return $extent
 }
 
-# two nets on one track must stay 0.8 um apart
+# 0.8 um between shared-track nets
 proc track_conflicts {extent} {
     set conflicts 0
     dict for {ch nets} $extent {
@@ -197,7 +197,7 @@ proc track_conflicts {extent} {
     return $conflicts
 }
 
-# metal1 tracks, each a little past its outermost stubs
+# metal1 tracks past outer stubs
 proc paint_tracks {extent} {
     dict for {ch nets} $extent {
         if {[string match rail* $ch]} continue
@@ -210,7 +210,7 @@ proc paint_tracks {extent} {
     }
 }
 
-# metal2 stubs to their tracks; their vias go on ::cuts
+# metal2 stubs to tracks
 proc paint_stubs {segments} {
     foreach s $segments {
         lassign $s net ch x y0 y1 yt
@@ -245,7 +245,7 @@ proc write_leaf {name} {
     quit -noprompt
 }
 
-# rails across the cell with their ties
+# rails and their ties
 proc vss_rail {} {
     paint_um metal1 0 0 $::width $::railw
     paint_um psubdiff 0.5 0.25 [expr {$::width - 0.5}] 0.95
@@ -260,14 +260,14 @@ proc vdd_rail {y} {
     paint_um nsc 0.7 [expr {$y - 0.15}] [expr {$::width - 0.7}] [expr {$y + 0.15}]
 }
 
-# a square MIM capacitor of side w centred at cx cy; inset is the contact's from the plate edge
+# square MIM capacitor
 proc mim_plate {name w cx cy inset} {
     set a [expr {$w / 2.0}]
     if {$w >= 2.0} {
         box_um [expr {$cx - $a - 0.6}] [expr {$cy - $a - 0.6}] [expr {$cx - $a - 0.6}] [expr {$cy - $a - 0.6}]
         magic::gencell sg13g2::cap_cmim $name w $w l $w
     } else {
-        # the generator's minimum is 2 um; smaller ones are painted as it would draw them
+        # below the generator's 2 um minimum, painted as it would draw them
         paint_um metal5 [expr {$cx - $a - 0.6}] [expr {$cy - $a - 0.6}] [expr {$cx + $a + 0.6}] [expr {$cy + $a + 0.6}]
         paint_um mimcap [expr {$cx - $a}] [expr {$cy - $a}] [expr {$cx + $a}] [expr {$cy + $a}]
         paint_um mimcc [expr {$cx - $a + $inset}] [expr {$cy - $a + $inset}] [expr {$cx + $a - $inset}] \
@@ -275,7 +275,7 @@ proc mim_plate {name w cx cy inset} {
     }
 }
 
-# rail pins, listed with the signal pins in ::ports
+# rail pins
 proc label_rails {vddy} {
     box_um 0 [expr {$vddy - $::railw / 2}] $::width [expr {$vddy + $::railw / 2}]
     label vdd c metal1

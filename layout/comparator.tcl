@@ -13,13 +13,13 @@ set slot 0.6
 # mirror pairs
 set pairs {xp xn sp sn outp outn cp cn rp rn q qb inp inn bp bn rail_bp rail_bn}
 
-# place a transistor with its vias off; xa c, l or r puts its centre, left or
-# right edge at x, its bottom at y; "-" leaves a column or gate unwired
+# transistor, vias off; xa c, l or r puts the centre, left or right edge at x, the bottom at y;
+# "-" leaves a column or gate unwired
 proc mos {name type w l nf xa x y cols gates sdch gch {up ""}} {
     set nmos [string match *nmos $type]
     if {$up eq ""} {set up $nmos}
-    # the generator puts a narrow device's gate contact within 0.14 of its
-    # widened diffusion once l exceeds 0.13, so those gates get their own
+    # over l 0.13 the generator puts a narrow gate's contact within 0.14 of the
+    # widened diffusion, so those gates get their own
     set own [expr {$w < 0.3 && $l > 0.13}]
     set options {viasrc 0 viadrn 0 viagate 0}
     if {$own} {
@@ -43,7 +43,7 @@ proc mos {name type w l nf xa x y cols gates sdch gch {up ""}} {
     select cell $name
     move to [format %.3fum [expr {$ox + $x0}]] [format %.3fum [expr {$oy + $y0}]]
     if {[llength $columns] != [llength $cols]} {error "$name: [llength $columns] columns"}
-    # gates above the diffusion on nmos, below on pmos
+    # up puts gates above
     set d [expr {$up ? 1 : -1}]
     if {$own} {
         set gatelist {}
@@ -62,7 +62,7 @@ proc mos {name type w l nf xa x y cols gates sdch gch {up ""}} {
     foreach c $columns net $cols {
         set cx [expr {$ox + [lindex $c 0]}]
         set cy [expr {$oy + [lindex $c 1]}]
-        # metal1 islands of narrow diffusions reach 0.09 um2, grown away from the gate
+        # islands grown to 0.09 um2
         paint_um metal1 [expr {$cx - 0.13}] [expr {min($cy - 0.3 * $d, $cy + 0.08 * $d)}] \
             [expr {$cx + 0.13}] [expr {max($cy - 0.3 * $d, $cy + 0.08 * $d)}]
         if {$net eq "-"} continue
@@ -75,7 +75,7 @@ proc mos {name type w l nf xa x y cols gates sdch gch {up ""}} {
         set gx [expr {$ox + [lindex $g 0]}]
         if {[dict exists $::gateshift $name]} {set gx [expr {$gx + [dict get $::gateshift $name]}]}
         set gy [expr {$oy + [lindex $g 1]}]
-        # gate via moved out, clear of the diffusion vias
+        # gate via moved clear
         paint_um metal1 [expr {$gx - 0.13}] [expr {min($gy - 0.08 * $d, $gy + 0.3 * $d)}] \
             [expr {$gx + 0.13}] [expr {max($gy - 0.08 * $d, $gy + 0.3 * $d)}]
         set gy [expr {$gy + 0.15 * $d}]
@@ -88,7 +88,7 @@ proc mos {name type w l nf xa x y cols gates sdch gch {up ""}} {
     lappend ::placed [concat $name $::last]
 }
 
-# mirrored pair of rows, packed outwards from inner
+# mirrored rows from inner
 proc side_row {devices inner gap y sdch gch} {
     set x $inner
     foreach d $devices {
@@ -102,7 +102,7 @@ proc side_row {devices inner gap y sdch gch} {
     return $x
 }
 
-# shared devices packed outwards from one at the axis
+# shared devices from the axis
 proc shared_row {centre left right gap y sdch gch} {
     lassign $centre name type w l nf cols gates
     mos $name $type $w $l $nf c $::axis $y $cols $gates $sdch $gch
@@ -129,7 +129,7 @@ proc top_of {from} {
 
 set stubs {}
 set pads {}
-# the tail switch's gate via sits off the axis, clear of the eval trunk
+# tail gate via clear of eval
 set gateshift [dict create XTAIL 0.75]
 set geometry [dict create]
 set placed {}
@@ -137,20 +137,19 @@ set track [dict create]
 set trunks {}
 set reaches {}
 
-# vss rail with its substrate ties
+# vss rail and ties
 set railw 1.2
 vss_rail
 
-# channel 1: nmos diffusions from above
+# channel 1 for nmos diffusions
 set ch1 [expr {$railw + 0.3}]
 set top [channel ch1 $ch1 {
     {xp xn} {sp sn} {rp rn} {q qb} {outp outn} evalb rst calb doneb dn2 late1 late2 done stop run dec
 }]
 
-# nmos row: first stage and latch mirrored, shared gates at the axis
 set rown [expr {$top + 0.5}]
 
-# nmos row: first stage and latch mirrored, shared gates at the axis
+# nmos row
 set inner 17.5
 set rown [expr {$top + 0.5}]
 set reach [shared_row {XDN2 sg13_lv_nmos 0.3 0.13 2 {vss@rail_vss dn2 vss@rail_vss} {rp rn}} {
@@ -174,25 +173,24 @@ set outer [side_row {
     {XG4 XG2 sg13_lv_nmos 0.3 0.13 1 {rp vss@rail_vss} outp}
     {XA3 XB3 sg13_lv_nmos 0.3 0.13 2 {q vss@rail_vss q} {rp qb}}
 } $inner 0.6 $rown ch1 ch2]
-# the output inverter sits outside the latch on the right
+# output inverter outside the latch
 mos XO2 sg13_lv_nmos 0.3 0.13 1 l [expr {$axis + $outer + 1.2}] $rown {vss@rail_vss dec} qb ch1 ch2
 set top [top_of 0]
 
-# channel 2: nmos gates from below, pmos gates from above
+# channel 2 for gates
 set ch2 [expr {$top + 0.4}]
-# the nets crossing the axis stack as a mirror image between two vss shields,
-# so each net and its twin see the same neighbours
+# mirror-image stack between vss shields, so each net and its twin see the same neighbours
 set top [channel ch2 $ch2 {
     cal rst {xp xn} {evalb late1} vss q rp outp outn rn qb shield doneb calb late2 stop run eval done
 }]
-# the upper shield is vss too; a net takes one track per channel, so it gets its own
+# upper vss shield on a channel of its own: one track per net and channel
 dict set track ch2top vss [tracky ch2 shield]
 dict unset track ch2 shield
 
-# pmos row in one n-well with the vdd rail
+# pmos row in vdd n-well
 set rowp [expr {$top + 0.4}]
 set count [llength $placed]
-# the tail switch's gate goes up to channel 3, so its stub does not run beside rn
+# tail gate up to channel 3, away from rn
 set reach [shared_row {XTAIL sg13_lv_pmos 0.3 2 1 {tail vdd@rail_vdd} rst@ch3} {
     {XNS1 sg13_lv_pmos 0.6 0.13 2 {rst vdd@rail_vdd rst} {eval run}}
     {XIE sg13_lv_pmos 0.6 0.13 1 {evalb vdd@rail_vdd} eval}
@@ -213,13 +211,12 @@ set outer [side_row {
     {XG3 XG1 sg13_lv_pmos 0.3 0.13 1 {rp vdd@rail_vdd} outp}
     {XA1 XB1 sg13_lv_pmos 0.6 0.13 2 {q - vdd@rail_vdd} {qb rp}}
 } $inner 0.6 $rowp ch3 ch2]
-# XA1 and XB1 run their series stack from q and qb outwards, so their rp and
-# rn gate stubs face those of XA3 and XB3 and q never runs beside rn longer
-# than qb beside rp
+# XA1 and XB1 stack outwards from q and qb, their rp and rn gate stubs facing those of
+# XA3 and XB3, so q never runs beside rn longer than qb beside rp
 mos XO1 sg13_lv_pmos 0.6 0.13 1 l [expr {$axis + $outer + 1.2}] $rowp {vdd@rail_vdd dec} qb ch3 ch2
 set top [top_of $count]
 
-# channel 3: pmos diffusions from below
+# channel 3 for pmos diffusions
 set ch3 [expr {$top + 0.4}]
 set top [channel ch3 $ch3 {
     {outp outn} {cp cn} {rp rn} {q qb} tail evalb rst calb doneb late1 late2 done stop run dec
@@ -229,12 +226,11 @@ vdd_rail $vddy
 set welltop [expr {$vddy + $railw / 2 + 0.4}]
 paint_um nwell 0 [expr {$rowp - 0.4}] $width $welltop
 
-# channel 4: input drains and tail, clear of the vdd well
+# input drain and tail channel
 set ch4 [expr {$welltop + 0.3}]
 set top [channel ch4 $ch4 {{xp xn} tail}]
 
-# input row: each input device in its own well, a dummy at each end and the
-# body tap along the top; both wells hold the same shapes, shifted
+# one matched well per input
 set gapwell 2.4
 set rowi [expr {max($top + 0.3, $welltop + 1.9)}]
 proc input_well {side} {
@@ -252,7 +248,7 @@ proc input_well {side} {
         } else {
             mos $name sg13_lv_pmos 2 1 1 $xa $x $::rowi [list $tie $tie] $tie ch4 ch5 1
         }
-        # diffusions 0.3 apart, so the dummy gates keep nearly the inner pitch
+        # diffusions 0.3 apart, near the inner gate pitch
         set x [expr {$xa eq "r" ? [lindex $::last 0] + 0.32 : [lindex $::last 2] - 0.32}]
         lappend boxes $::last
     }
@@ -275,7 +271,7 @@ puts [format "well bp %.3f x %.3f at %.3f %.3f" [expr {[lindex $wellp 2] - [lind
 puts [format "well bn %.3f x %.3f at %.3f %.3f" [expr {[lindex $welln 2] - [lindex $welln 0]}] \
     [expr {[lindex $welln 3] - [lindex $welln 1]}] [lindex $welln 0] [lindex $welln 1]]
 
-# channel 5: input gates from below
+# channel 5 for input gates
 set ch5 [expr {[lindex $wellp 3] + 0.2}]
 set top [channel ch5 $ch5 {{inp inn}}]
 
@@ -283,7 +279,7 @@ puts "rows: ch1 $ch1 nmos $rown ch2 $ch2 pmos $rowp ch3 $ch3 vdd $vddy ch4 $ch4 
 foreach p $placed {puts [format "%-8s %8.3f %8.3f %8.3f %8.3f" {*}$p]}
 foreach s $stubs {puts "stub $s"}
 
-# first-stage capacitors beside the wells, top plate tab outwards
+# first-stage capacitors beside wells
 proc mim {name w cx cy dir {reach 0}} {
     set a [expr {$w / 2.0}]
     mim_plate $name $w $cx $cy 0.1
@@ -294,7 +290,7 @@ proc mim {name w cx cy dir {reach 0}} {
         paint_um metal6 [expr {$ix - 0.82}] [expr {$cy - 0.82}] [expr {$cx + $a}] [expr {$cy + 0.82}]
     }
     paint_um metal5 [expr {$ix - 0.82}] [expr {$cy - 0.82}] [expr {$ix + 0.82}] [expr {$cy + 0.82}]
-    # top plate landing at ix, bottom plate landing in the metal5 margin opposite the tab
+    # top and bottom landings
     return [list $ix [expr {$cx - $dir * ($a + 0.3)}]]
 }
 set landings {}
@@ -308,7 +304,7 @@ lappend landings [list xp $xpx $capy 1] [list vss $vssx $capy 0]
 lassign [mim XCX2 3.7 [expr {2 * $axis - $cx}] $capy 1 $reach] xnx vssx
 lappend landings [list xn $xnx $capy 1] [list vss $vssx $capy 0]
 
-# metal3 trunks join a net's tracks across channels; ports run on to an edge
+# metal3 trunks across channels
 proc trunk {net x channels {port ""} {extra ""}} {
     lappend ::trunks [list $net $x $channels $port $extra]
 }
@@ -321,7 +317,7 @@ foreach l $landings {
 trunk tail [expr {$axis - 1.9}] {ch3 ch4}
 trunk tail [expr {$axis + 1.9}] {ch3 ch4}
 
-# a track drawn on past its last stub, to match its twin's extent
+# track extended to match twin
 proc reach {net ch x0 x1} {
     lappend ::reaches [list $net $ch $x0 $x1]
 }
@@ -354,11 +350,10 @@ proc clash {t segments} {
     return ""
 }
 
-# eval at the axis between the wells; cal 1 um left of it, clear of the shared gates' stubs
+# cal 1 um left of eval, clear of the shared gates' stubs
 trunk eval $axis {ch2} top
 trunk cal 35.0 {ch2} bottom
-# latch and reset nets, mirrored; each output leaves on the far side (the detector
-# below takes outn on its left)
+# mirrored latch and reset nets; outputs leave on the far side, the detector taking outn on its left
 foreach {net twin x channels port} {
     outp outn 19.95 {ch1 ch2} ""
     outp outn 17.05 {ch2 ch3} ""
@@ -372,7 +367,7 @@ foreach {net twin x channels port} {
     trunk $net $x $channels $port
     trunk $twin [expr {2 * $axis - $x}] [swap $channels] $port
 }
-# shared gates, each net in two pieces joined on its channel 2 track
+# shared gates in two pieces
 foreach {net x channels} {
     rst 32.69 {ch1 ch2 ch3}
     run 27.95 {ch1 ch2}
@@ -394,20 +389,18 @@ foreach {net x channels} {
     trunk $net $x $channels
 }
 trunk dec 67.4 {ch1 ch3} top
-# dummy calb run beside outn, mirroring the trunk at 20.65; its ch3 end takes
-# no via, clear of the vdd stub at 51.02
+# dummy calb beside outn, mirroring the 20.65 trunk; no ch3 via, clear of the vdd stub at 51.02
 trunk calb [expr {2 * $axis - 20.65}] {ch1 ch2} "" [tracky ch3 calb]
 reach calb ch3 20.65 [expr {2 * $axis - 20.65}]
-# shields on from the rail; rn and q run on as far as their twins
+# shields and twin extents
 trunk vss 4.5 {rail_vss ch2 ch2top}
 reach vss ch2 4.5 [expr {2 * $axis - 4.5}]
 reach vss ch2top 4.5 [expr {2 * $axis - 4.5}]
 reach rn ch2 [expr {2 * $axis - 40.075}] 63.315
 reach q ch2 [expr {2 * $axis - 66.545}] 62.805
 
-# done delay capacitor over the pmos row, top plate on the late1 trunk; Magic
-# writes MIM contacts on a 1.26 um grid from the origin, and a 1.5 um plate
-# holds one only when centred on a grid square
+# done delay capacitor on late1; Magic writes MIM contacts on a 1.26 um grid from the
+# origin, and a 1.5 um plate holds one only when centred on a grid square
 set dcapx [expr {1.26 * 38 + 0.63}]
 set dcapy [expr {1.26 * 21 + 0.63}]
 lassign [mim XCD1 1.5 $dcapx $dcapy -1 [expr {$dcapx - 42.96 - 2.77}]] x vssx
@@ -424,7 +417,7 @@ foreach t $trunks {
     foreach s $segs {
         lassign $s ns chs xs a0 a1 yt
         if {$ns ne $net || $chs ni $channels || abs($x - $xs) >= 0.46 || abs($x - $xs) < 0.001} continue
-        # bridged in metal2 to the trunk's via below
+        # bridged in metal2 below
         if {abs($x - $xs) < 0.25} {puts "conflict: trunk $net at $x notches its stub at $xs"; incr conflicts}
     }
     foreach u $trunks {
@@ -446,10 +439,10 @@ puts "conflicts $conflicts"
 
 set height [expr {max($top, [lindex $wellp 3] + 0.6, $capy + 2.45) + 0.6}]
 
-# metal first, vias last
+# metal before vias
 set cuts {}
 paint_tracks $extent
-# a stub landing beside its own trunk shares the trunk's via
+# stubs share trunk vias
 set landed {}
 foreach t $trunks {
     lassign $t net x channels
@@ -458,14 +451,14 @@ foreach t $trunks {
 foreach s $segs {
     lassign $s net ch x y0 y1 yt
     paint_um metal2 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] $y1
-    # stubs of one net meeting the track from both sides share one via
+    # shared via for both sides
     set near ""
     foreach v $landed {
         lassign $v nv chv xv half
         if {$nv eq $net && $chv eq $ch && abs($xv - $x) < 0.46} {set near $xv; set h $half}
     }
     if {$near ne ""} {
-        # a trunk's via pad is 0.5 tall; the bridge takes its height, leaving no notch
+        # bridge as tall as the 0.5 via pad, leaving no notch
         paint_um metal2 [expr {min($x, $near) - 0.1}] [expr {$yt - $h}] [expr {max($x, $near) + 0.1}] [expr {$yt + $h}]
         continue
     }
@@ -486,17 +479,17 @@ foreach l $landings {
     lappend cuts [list via3 $x $y] [list via4 $x $y]
     if {$topplate} {paint_um via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]}
 }
-# dummy calb stub beside rn, mirroring the one beside rp at the gates of XDP1
+# dummy calb stub beside rn
 foreach s $segs {
     lassign $s net ch x y0 y1 yt
     if {$net ne "calb" || $ch ne "ch2" || abs($x - 39.565) > 0.01} continue
     # one gate pitch right of the rn stub
     set xm [expr {$x + 3 * 0.51}]
-    # run on 1.5 um below the track, balancing the calb gate beside rp
+    # 1.5 um below the track, balancing calb beside rp
     paint_um metal2 [expr {$xm - 0.1}] [expr {$y0 - 1.5}] [expr {$xm + 0.1}] $y1
     lappend cuts [list via1 $xm $yt]
 }
-# dummy q stubs mirroring the qb stubs to the output inverter's gates
+# dummy q stubs mirroring qb
 foreach s $segs {
     lassign $s net ch x y0 y1 yt
     if {$net ne "qb" || $ch ne "ch2" || $x < 64.5} continue
@@ -509,14 +502,7 @@ foreach s $segs {
 paint_pads
 paint_cuts
 
-# port labels, in um from the lower left corner (cell 72 x 46.51)
-#   vss   metal1  rail y 0 to 1.2, full width
-#   vdd   metal1  rail y 38.03 to 39.23, full width
-#   bp    metal3  x 28.31, top edge      bn    metal3  x 43.69, top edge
-#   inp   metal3  x 30.29, top edge      inn   metal3  x 41.71, top edge
-#   eval  metal3  x 36.0, top edge       dec   metal3  x 67.4, top edge
-#   outn  metal3  x 12.1, bottom edge    outp  metal3  x 59.9, bottom edge
-#   cal   metal3  x 35.0, bottom edge
+# port labels
 set ports {}
 foreach t $trunks {
     lassign $t net x channels port

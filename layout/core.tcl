@@ -1,8 +1,8 @@
 set out build/layout
 drc off
 snap internal
-# the leaves come in as GDS: their scripts share generated cells by name in $out, and a
-# shared .mag written by one leaf at another scale shrank the others' devices
+# leaves as GDS: they share generated cells by name, and a .mag written by one leaf at
+# another scale shrank the others' devices
 foreach leaf {charge_pump phase_detector comparator} {gds read $out/$leaf.gds}
 load core -silent
 source layout/common.tcl
@@ -12,7 +12,7 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
 }
 
-# metal4 along a path of points, 0.4 um wide
+# metal4 path of points
 proc wire {args} {
     for {set i 0} {$i + 3 < [llength $args]} {incr i 2} {
         lassign [lrange $args $i [expr {$i + 3}]] x0 y0 x1 y1
@@ -21,19 +21,19 @@ proc wire {args} {
     }
 }
 
-# metal3 jumper between a pin on one leaf's edge and the facing pin of the next
+# metal3 jumper between facing pins
 proc jumper {x y0 y1} {
     paint_um metal3 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
 }
 
-# metal3 pin of a leaf up to metal4
+# metal3 pin up to metal4
 proc drop {x y} {
     paint_um metal3 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
     paint_um metal4 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
     paint_um via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# metal1 up to metal4 on a rail
+# rail stack to metal4
 proc stack {x y} {
     foreach {metal cut} {metal2 via1 metal3 via2 metal4 via3} {
         paint_um $metal [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
@@ -56,7 +56,7 @@ proc pin {name layer x0 y0 x1 y1} {
     port make
 }
 
-# leaves stacked on the axis x = 72: pump, detector, comparator, then the stores
+# leaves stacked on the axis
 set axis 72.0
 set pump_top 56.13
 set detector_y 59.13
@@ -67,8 +67,8 @@ place charge_pump 0 0
 place phase_detector 0 $detector_y
 place comparator [expr {$axis - 36.0}] $comparator_y
 
-# stores: 2 x 2 units a side, bp left and bn right, each over its own side of the comparator;
-# each unit's metal5 plate is 1.2 um wider than its MIM, and a 0.6 um gap keeps the wide-metal spacing
+# stores, bp left and bn right; each metal5 plate is 1.2 um wider than its MIM, and the
+# 0.6 um gap keeps the wide-metal spacing
 set unit 28.3
 set half [expr {($unit + 1.2) / 2}]
 set pitch [expr {$unit + 1.8}]
@@ -81,13 +81,13 @@ foreach {net side} {bp -1 bn 1} {
             box_um [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx - $half}] [expr {$cy - $half}]
             magic::gencell sg13g2::cap_cmim store_${net}_${column}_${row} w $unit l $unit
         }
-        # plates joined up the column: metal5 bottom plates on vdd, topmetal1 top plates on the body
+        # plates joined up the column
         set cx [expr {$axis + $side * (2.5 + $half + $column * $pitch)}]
         set cy [expr {$store_y + $half + $pitch / 2}]
         paint_um metal5 [expr {$cx - 1.0}] [expr {$cy - 1.0}] [expr {$cx + 1.0}] [expr {$cy + 1.0}]
         paint_um metal6 [expr {$cx - 1.0}] [expr {$cy - 1.5}] [expr {$cx + 1.0}] [expr {$cy + 1.5}]
     }
-    # and across the columns
+    # across the columns
     foreach row {0 1} {
         set cx [expr {$axis + $side * (2.5 + $half + $pitch / 2)}]
         set cy [expr {$store_y + $half + $row * $pitch}]
@@ -98,7 +98,7 @@ foreach {net side} {bp -1 bn 1} {
 set core_top [expr {$store_y + 2 * $pitch}]
 
 
-# bodies: from the stores' top plates down to the comparator's body pins and the pump's
+# bodies from the stores down
 set lifty [expr {$store_y - 2.2}]
 set joggy [expr {$comparator_top + 1.2}]
 foreach {net x pin} {bp 46.0 64.31 bn 98.0 79.69} {
@@ -111,7 +111,7 @@ foreach {net x pin} {bp 46.0 64.31 bn 98.0 79.69} {
     pin $net metal4 [expr {$x - 0.2}] [expr {$lifty - 0.2}] [expr {$x + 0.2}] [expr {$lifty + 0.2}]
 }
 
-# detector to pump, straight across the gap
+# detector to pump
 foreach x {47.2 96.8} {jumper $x [expr {$pump_top - 0.3}] [expr {$detector_y + 0.3}]}
 
 # comparator outputs to the detector, outn to ina and outp to inb
@@ -122,7 +122,7 @@ foreach {from to} {48.10 60.17 95.90 83.83} {
     drop $to [expr {$detector_top - 0.15}]
 }
 
-# cal: comparator, detector and pump, then down through the pump to its port
+# cal through all three leaves
 set caly [expr {$detector_top + 2.07}]
 set lowy [expr {$pump_top + 1.47}]
 drop 71.0 [expr {$comparator_y + 0.15}]
@@ -131,14 +131,14 @@ drop 52.0 [expr {$pump_top - 0.15}]
 wire 71.0 [expr {$comparator_y + 0.15}] 71.0 $caly 72.0 $caly 72.0 $lowy 52.0 $lowy 52.0 0
 pin cal metal4 51.8 0 52.2 0.4
 
-# pump controls down through the pump to their ports
+# pump controls down to ports
 foreach {net x} {pump_third 28.6 pump_half 29.8 pump_full 31.0 pre 92.0 vcm 93.2} {
     drop $x [expr {$pump_top - 0.15}]
     wire $x [expr {$pump_top - 0.15}] $x 0
     pin $net metal4 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 0.4
 }
 
-# comparator inputs, clock and decision up past the stores to their ports
+# comparator pins past the stores
 set core_top [expr {$store_y + 2 * $pitch}]
 foreach {net x} {inp 66.29 eval 72.0 inn 77.71 dec 103.4} {
     drop $x [expr {$comparator_top - 0.15}]
@@ -146,7 +146,7 @@ foreach {net x} {inp 66.29 eval 72.0 inn 77.71 dec 103.4} {
     pin $net metal4 [expr {$x - 0.2}] [expr {$core_top - 0.4}] [expr {$x + 0.2}] $core_top
 }
 
-# supplies: vdd rails joined on the left, vss rails on the right, outside the leaves
+# supplies outside the leaves
 set comparator_vdd [expr {$comparator_y + 38.03}]
 set detector_vdd [expr {$detector_y + 25.2}]
 foreach {x0 y} [list 0 53.93 0 $detector_vdd 36.0 $comparator_vdd] {
@@ -157,7 +157,7 @@ paint_um metal1 -2.5 53.93 -1.0 [expr {$platey + 0.5}]
 stack -1.75 $platey
 paint_um via4 -1.85 [expr {$platey - 0.1}] -1.65 [expr {$platey + 0.1}]
 paint_um metal5 -2.5 [expr {$platey - 1.0}] [expr {$axis - 2.5 - $half - $pitch}] [expr {$platey + 1.0}]
-# the two sides' bottom plates joined across the axis, over eval
+# bottom plates joined over eval
 foreach row {0 1} {
     set cy [expr {$store_y + $half + $row * $pitch}]
     paint_um metal5 [expr {$axis - 3.0}] [expr {$cy - 1.0}] [expr {$axis + 3.0}] [expr {$cy + 1.0}]

@@ -15,9 +15,8 @@ set pairs {ina inb a b a1 b1 c d c1 d1 up dn s1 s3 s2 s4}
 set gap 0.45
 set railw 1.2
 
-# generator options: gate contact on the channel side only, no gate via, since on
-# narrow devices the generator's gate via lands within 0.22 um of the diffusion vias;
-# narrow devices also get their diffusion vias moved out, clear of the gate's metal1
+# gate contact on the channel side, no gate via: on narrow devices the generator's lands
+# within 0.22 um of the diffusion vias, which are moved out there, clear of the gate's metal1
 set narrow 0.5
 proc options {type w dummy} {
     set side [expr {$type eq "sg13_lv_nmos" ? "botc" : "topc"}]
@@ -29,10 +28,10 @@ proc options {type w dummy} {
     return [list $side 0 viagate 0]
 }
 
-# generate a device at the origin; returns its name, extent, columns and gates
+# device at the origin
 proc generate {name type w l nf dummy} {
     set s [generated $name $type $w $l $nf [options $type $w $dummy]]
-    # extent without the device's own n-well, and the corner that move places
+    # extent less own n-well
     lassign [bounds $s {} nwell] x0 y0 x1 y1
     lassign [bounds $s] fx fy
     set diffc [expr {[dict exists $s ndiffc] ? [dict get $s ndiffc] : [dict get $s pdiffc]}]
@@ -51,17 +50,16 @@ proc measure {type w l nf dummy} {
     return [dict get $::widths $key]
 }
 
-# gate via this far past the gate contact, clear of the diffusion vias
+# gate via clear of diffusion vias
 set reach 0.35
 
-# place a device with its left or right edge at x and its bottom at y; the gate
-# contacts face the channel between the rows, diffusion stubs leave the other way
+# gates face the channel
 proc mos {name type w l nf edge x y cols gates sdch gch} {
     set dummy [expr {$cols eq "dummy"}]
     lassign [generate $name $type $w $l $nf $dummy] x0 y0 x1 y1 columns gatelist fx fy
     set dir [expr {$type eq "sg13_lv_nmos" ? 1 : -1}]
     if {$dummy} {set dir [expr {-$dir}]}
-    # the gate via and its pad lie outside the generator's extent
+    # gate via outside the extent
     set extra [expr {$::reach + 0.1}]
     if {$dir < 0} {set bottom [expr {$y0 - $extra}]} {set bottom $y0}
     set ox [expr {$edge eq "l" ? $x - $x0 : $x - $x1}]
@@ -69,7 +67,7 @@ proc mos {name type w l nf edge x y cols gates sdch gch} {
     select cell $name
     move to [format %.3fum [expr {$ox + $fx}]] [format %.3fum [expr {$oy + $fy}]]
     if {$dummy} {
-        # source, drain and gate on one metal1 block, one stub to the rail
+        # dummy tied in one block
         set rail [expr {$type eq "sg13_lv_nmos" ? "vss@rail_vss" : "vdd@rail_vdd"}]
         set cy [expr {$oy + [lindex $columns 0 1]}]
         set gy [expr {$oy + [lindex $gatelist 0 1]}]
@@ -85,7 +83,7 @@ proc mos {name type w l nf edge x y cols gates sdch gch} {
         foreach c $columns net $cols {
             set cx [expr {$ox + [lindex $c 0]}]
             set cy [expr {$oy + [lindex $c 1]}]
-            # the contact's own metal1 is under the 0.09 um2 minimum
+            # contact metal1 under 0.09 um2
             if {$w < $::narrow} {
                 set vy [expr {$cy - $dir * 0.25}]
                 paint_um metal1 [expr {$cx - 0.15}] [expr {min($cy, $vy - 0.15)}] \
@@ -112,9 +110,8 @@ proc mos {name type w l nf edge x y cols gates sdch gch} {
     return $top
 }
 
-# left half from the axis outwards; the right half is its mirror image with a and b
-# exchanged. The buffer devices are split in mirrored halves, which LVS merges.
-# A last number shifts a device outwards, so its gate stub clears the one across.
+# left half; the right mirrors it with a and b exchanged. Buffers split in mirrored halves
+# are merged by LVS. A last number shifts a device out, clearing the gate stub across.
 set plan {
     trunk hold
     dev {S1 sg13_lv_pmos 0.3 0.13 2 {vdd@rail_vdd s1 hold} {a b} 0.2}
@@ -148,7 +145,7 @@ set plan {
 set twins {S1 S5 S3 S7 S11 S12 S9 S10 K1 K1R K2 K2R K3 K3R K4 K4R
     AP1 BP1 AN1 BN1 A1 B1 A3 B3 AP2 BP2 AN2 BN2 A2 B2 A4 B4 C1 D1 C3 D3 U1 V1 U2 V2}
 
-# x of each slot, from the devices' measured widths
+# slot x from measured widths
 set cursor [expr {$gap}]
 set slots {}
 set trunkx [dict create]
@@ -195,25 +192,24 @@ proc row {which y sdch gch} {
     return $top
 }
 
-# vss rail with its substrate ties
+# vss rail and ties
 vss_rail
 
-# channel 1: nmos diffusions from above
+# channel 1 for nmos diffusions
 set top [channel ch1 [expr {$railw + 0.2}] {
     {up dn} {c1 d1} {c d} {a1 b1} {a b} s k {s2 s4} {s1 s3} hold
 }]
 set rown [expr {$top + 0.6}]
 set top [row 2 $rown ch1 ch2]
 
-# channel 2: gates, nmos from below and pmos from above; a and b cross the axis on
-# neighbouring tracks, so each has a cal track on its other side over their full length
+# a and b cross the axis on neighbouring tracks, each with a cal track on its other side
 set top [channel ch2 [expr {$top + 0.4}] {
     hold k {ina inb} s cal a b shield {c d}
 }]
 set rowp [expr {$top + 0.6}]
 set top [row 1 $rowp ch3 ch2]
 
-# channel 3: pmos diffusions from below
+# channel 3 for pmos diffusions
 set top [channel ch3 [expr {$top + 0.4}] {
     hold {s1 s3} {s2 s4} k s {a b} {c d} {up dn}
 }]
@@ -222,7 +218,7 @@ vdd_rail $vddy
 paint_um nwell 0 [expr {$rowp - 0.4}] $width [expr {$vddy + $railw / 2 + 0.4}]
 set height [expr {$vddy + $railw / 2 + 0.6}]
 
-# metal3 trunks join a net's tracks across channels; ports end on an edge
+# metal3 trunks and edge ports
 proc trunk {net x channels {port ""}} {
     lappend ::trunks [list $net $x $channels $port]
 }
@@ -242,7 +238,7 @@ trunk up 47.2 {ch1 ch3} bottom
 trunk dn 96.8 {ch1 ch3} bottom
 if {$outer < 47.2 + 0.6} {error "devices reach the up pin: $outer"}
 
-# checks of the painting rules used here
+# painting rule checks
 set segments [stub_segments]
 set stacks [trunk_stacks]
 set conflicts [expr {[stub_conflicts $segments] + [stack_conflicts $segments $stacks]}]
@@ -254,7 +250,7 @@ foreach net {cal shield} {
 incr conflicts [track_conflicts $extent]
 puts "conflicts $conflicts"
 
-# metal first, vias last
+# metal before vias
 paint_tracks $extent
 paint_stubs $segments
 foreach t $trunks {
@@ -268,7 +264,7 @@ foreach t $trunks {
 }
 paint_cuts
 
-# port labels; signal pins on metal3 at the edges
+# port labels
 set ports {}
 foreach t $trunks {
     lassign $t net x channels port

@@ -2,7 +2,6 @@ import sys
 
 import klayout.lay as lay
 
-# usage: python3 layout/png.py LAYOUT.gds IMAGE.png WIDTH HEIGHT
 view = lay.LayoutView()
 view.load_layout(sys.argv[1], True)
 view.max_hier()

@@ -1,5 +1,4 @@
-// clock gate: the kit's integrated cell in synthesis and the flow, a latch
-// and an and in simulation; only make synth and make flow define ARGOT_STDCELL
+// the kit's gating cell under ARGOT_STDCELL, which only make synth and make flow define
 module argot_clock_gate (
   input  logic clk,
   input  logic enable,
@@ -23,7 +22,7 @@ endmodule
 module argot_ctrl (
   input  logic       clk,
   input  logic       rst_n,
-  // test modes, sampled at frame boundaries
+  // test modes
   input  logic       tm_raw,
   input  logic       tm_short,
   input  logic       dec,
@@ -59,8 +58,7 @@ module argot_ctrl (
   logic       convert_next;
   logic       short_next;
 
-  // test modes: the pins are registered at the edge into cycle 11 and take
-  // effect at the frame boundary
+  // test mode registers
   logic request_raw;
   logic request_short;
   logic raw_mode;
@@ -75,8 +73,7 @@ module argot_ctrl (
     return value ^ (value >> 1);
   endfunction
 
-  // the count runs through the Gray codes of 2 to 13, so one bit toggles
-  // at each edge
+  // Gray codes of 2 to 13, so one bit toggles at each edge
   assign cycle        = {count[3], ^count[3:2], ^count[3:1], ^count[3:0]} - 4'd2;
   assign last         = cycle == 4'(CYCLES - 1);
   assign cycle_next   = last ? 4'd0 : cycle + 4'd1;
@@ -88,12 +85,11 @@ module argot_ctrl (
   assign convert_next = last ? !frame_refresh && !request_short : convert;
   assign short_next   = last ? !frame_refresh && request_short : short;
   assign raw_next     = last ? request_raw : raw_mode;
-  // with TM_RAW a refresh frame is precharge only
+  // precharge-only refresh under TM_RAW
   assign cancel       = refresh && !raw_mode;
   assign cancel_next  = refresh_next && !raw_next;
 
-  // clock gating: each gated clock passes only the rising edges at which
-  // its registers may change
+  // gated clocks
   logic reset_n;
   logic frame_clk;
   logic phase_clk;
@@ -108,26 +104,21 @@ module argot_ctrl (
   logic lower_enable;
   logic raw_enable;
 
-  // The frame and code clocks stop in reset, so their registers reset to 0,
-  // where Verilator starts them: a deck that holds rst_n low from time zero
-  // gives them no reset edge.
+  // frame and code clocks stop in reset, so their registers reset to 0, where Verilator
+  // starts them: rst_n held low from time zero gives them no reset edge
   assign frame_enable  = reset_n && last;
-  // phase outputs change into cycles 0, 1 (done), 2, 5 and 11, and in a
-  // cancelling refresh frame into 8 to 10 (pump steps); the pin registers
-  // into cycle 11; the reset synchroniser and the pin registers need every
-  // edge while reset_n is low
+  // outputs change into cycles 0, 1 (done), 2, 5 and 11, pump steps into 8 to 10, pin
+  // registers into 11; the synchroniser and pin registers need every edge while reset_n is low
   assign phase_enable  = !reset_n || last || cycle == 4'd0 || cycle == 4'd1 || cycle == 4'd4
                          || cycle == 4'd10 || (cancel && cycle >= 4'd7 && cycle <= 4'd9);
-  // code bit k is set into cycle 11 - k and decided into cycle 12 - k, and
-  // all are cleared into cycle 0; a refresh or short frame clears them into
-  // cycle 1
+  // bit k set into cycle 11 - k, decided into 12 - k, all cleared into 0; a refresh or
+  // short frame clears them into cycle 1
   assign upper_enable  = reset_n && (!convert ? cycle == 4'd0
                                               : last || (cycle >= 4'd1 && cycle <= 4'd4));
   assign middle_enable = reset_n && (!convert ? cycle == 4'd0
                                               : last || (cycle >= 4'd4 && cycle <= 4'd7));
   assign lower_enable  = reset_n && (!convert ? cycle == 4'd0 : last || cycle >= 4'd7);
-  // raw and raw_valid change at every edge of a short frame and at the edge
-  // that ends it
+  // raw clock on every edge of a short frame and the one ending it
   assign raw_enable    = reset_n && short;
 
   argot_clock_gate frame_gate (.clk(clk), .enable(frame_enable), .gated_clk(frame_clk));
@@ -137,8 +128,7 @@ module argot_ctrl (
   argot_clock_gate lower_gate (.clk(clk), .enable(lower_enable), .gated_clk(lower_clk));
   argot_clock_gate raw_gate (.clk(clk), .enable(raw_enable), .gated_clk(raw_clk));
 
-  // reset release synchroniser: the first frame starts at the third
-  // rising edge after rst_n rises
+  // reset synchroniser: the first frame starts at the third rising edge after rst_n rises
   logic [1:0] reset_release;
 
   always_ff @(posedge phase_clk or negedge rst_n) begin
@@ -148,10 +138,8 @@ module argot_ctrl (
 
   assign reset_n = reset_release[1];
 
-  // The pins may change at any time; registered a cycle before the frame
-  // boundary, they settle before any frame register reads them. They are
-  // sampled at every edge while reset_n is low, so that the first frame
-  // takes the pins.
+  // asynchronous pins, registered a cycle before the frame boundary to settle before any
+  // frame register reads them, and at every edge while reset_n is low for the first frame
   always_ff @(posedge phase_clk or negedge rst_n) begin
     if (!rst_n) begin
       request_raw   <= 1'b0;
@@ -162,7 +150,7 @@ module argot_ctrl (
     end
   end
 
-  // the reset state is the idle last cycle of a refresh frame
+  // reset into last refresh cycle
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) count <= gray(4'(CYCLES + 1));
     else          count <= gray(cycle_next + 4'd2);
@@ -174,17 +162,16 @@ module argot_ctrl (
 
   always_comb begin
     code_next = code;
-    // dec = 1 keeps the bit under trial
+    // dec high keeps the bit
     if (convert && cycle >= 4'd2) code_next[4'd11 - cycle] = dec;
     if (!convert || cycle_next < 4'd2) code_next = '0;
     else code_next[4'd11 - cycle_next] = 1'b1;
-    // held where a conversion ends into another frame, so that the edge
-    // changes convert alone; cleared at the next edge
+    // held where a conversion ends into another frame, so that edge changes convert
+    // alone; cleared at the next edge
     if (!convert_next && convert) code_next = code;
   end
 
-  // one variable for each clock, as a vector split across clocks would
-  // trouble Verilator's scheduling
+  // one variable per clock: a vector split across clocks troubles Verilator's scheduling
   logic [9:7] code_upper;
   logic [6:4] code_middle;
   logic [3:0] code_lower;
@@ -206,8 +193,7 @@ module argot_ctrl (
 
   assign code = {code_upper, code_middle, code_lower};
 
-  // frames_left counts the frames left before the next refresh frame, and
-  // a refresh frame restarts it
+  // frame registers
   always_ff @(posedge frame_clk or negedge reset_n) begin
     if (!reset_n) begin
       frames_left <= '0;
@@ -222,7 +208,7 @@ module argot_ctrl (
       short       <= short_next;
       raw_mode    <= request_raw;
       short_mode  <= request_short;
-      // a conversion is not reported into a frame of another mode
+      // not reported into another mode's frame
       if (convert && !mode_change) dout <= {code[9:1], dec};
     end
   end
@@ -245,15 +231,15 @@ module argot_ctrl (
     end else begin
       sample     <= convert_next && cycle_next < 4'd2;
       track_rise <= !convert_next || cycle_next < 4'd2;
-      // TM_RAW holds the precharge on and, with cal low, the pump off
+      // TM_RAW holds pre on and, with cal low, the pump off
       pre        <= raw_next || (refresh_next && cycle_next < 4'd5);
       // cal falls at the rising edge that ends cycle 10, where eval falls
       // with clk: argot's clock gating must beat this register and its buffer
       cal        <= cancel_next && cycle_next >= 4'd5 && cycle_next < 4'd11;
-      // a short frame fires the comparator in every cycle
+      // short frame fires every cycle
       comp_en    <= short_next || (cancel_next ? cycle_next >= 4'd5 && cycle_next < 4'd11
                                                : convert_next && cycle_next >= 4'd2);
-      // pump steps to 1/2, 1/3 and 1/4 in cancellation cycles 8, 9 and 10
+      // pump at 1/2, 1/3 and 1/4 in cycles 8 to 10
       pump_full  <= !(cancel_next && cycle_next >= 4'd8 && cycle_next < 4'd11);
       pump_half  <= !(cancel_next && cycle_next >= 4'd9 && cycle_next < 4'd11);
       pump_third <= !(cancel_next && cycle_next == 4'd10);
@@ -261,27 +247,24 @@ module argot_ctrl (
     end
   end
 
-  // the top plates open half a cycle before the bottom plates
+  // top plates open half a cycle before the bottom plates
   always_ff @(negedge clk or negedge reset_n) begin
     if (!reset_n) track_fall <= 1'b1;
     else          track_fall <= !convert || cycle != 4'd1;
   end
 
-  // only one input of the and changes at a time, so track is glitch free
+  // glitch free: one input changes at a time
   assign track = track_rise && track_fall;
 
-  // Only one input of each and below changes at an edge. convert changes
-  // only where a frame ends. Where a refresh frame ends, code is 0. Where a
-  // conversion ends into a refresh frame, sample stays low and the
-  // reference switches stay closed, so code is held there and cleared
-  // inside the refresh frame, and no glitch reaches the bottom plates. A
-  // reset may glitch dac_n; the conversion it cuts is lost anyway.
+  // One input of each and changes at an edge: convert changes only where a frame ends,
+  // after a refresh frame with code 0, after a conversion with code held, sample low and
+  // the reference switches closed, until cleared inside the refresh frame. A reset may
+  // glitch dac_n, in a conversion that is lost anyway.
   assign dac_p = code & {10{convert}};
   assign dac_n = ~code & {10{convert}};
 
-  // Each decision of a short frame is registered at the edge that ends its
-  // cycle. The last one before a refresh frame is dropped, so raw_valid is
-  // low through every refresh frame; raw is low wherever raw_valid is.
+  // each decision registered at the edge ending its cycle; the last before a refresh frame
+  // is dropped, so raw_valid is low through refresh frames, and raw is low wherever raw_valid is
   always_ff @(posedge raw_clk or negedge reset_n) begin
     if (!reset_n) begin
       raw       <= 1'b0;

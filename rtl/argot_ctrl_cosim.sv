@@ -1,5 +1,4 @@
-// d_cosim reads output bits above 31 wrongly, so the outputs are split in two
-// vectors of at most 32 bits; make cosim checks the order vlnggen gives them
+// d_cosim misreads output bits above 31, so two vectors; make cosim checks their order
 module argot_ctrl_cosim (
   input  logic [4:0]  inputs,
   output logic [27:0] analog_outputs,

@@ -1,9 +1,7 @@
-* argot: 10-bit 1 MS/s differential SAR ADC macro
-
 .subckt argot vdd vss vinp vinn vrefp vrefn vcm clk rst_n tm_raw tm_short
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done raw raw_valid
 
-* controller in d_cosim, digital outputs bridged to full-swing nets
+* controller in d_cosim
 xctrl clk_buf rst_n tm_raw tm_short dec
 + sample_d track_d
 + dac_p9_d dac_p8_d dac_p7_d dac_p6_d dac_p5_d dac_p4_d dac_p3_d dac_p2_d dac_p1_d dac_p0_d
@@ -15,7 +13,7 @@ xctrl clk_buf rst_n tm_raw tm_short dec
 * clock input buffer
 xclk_in clk clk_buf vdd vss port_buffer
 
-* port buffers; the bit lines need none, each cdac group has its own input inverter
+* port buffers; none on the bit lines, each cdac group has its own inverter
 xb_sample sample_d sample vdd vss port_buffer
 xb_track track_d track vdd vss port_buffer
 xb_cal cal_d cal vdd vss port_buffer
@@ -24,11 +22,10 @@ xb_pump_full pump_full_d pump_full vdd vss port_buffer
 xb_pump_half pump_half_d pump_half vdd vss port_buffer
 xb_pump_third pump_third_d pump_third vdd vss port_buffer
 
-* comparator clock: eval = comp_en and not clk
-* comp_en moves only just after a rising clk edge, while clk is high, so eval cannot glitch
+* eval = comp_en and not clk, glitch free: comp_en moves just after a rising clk edge
 xgate clk_buf comp_en_d eval vdd vss clock_gate
 
-* sampling front end, one side each
+* sampling front end
 xss_p vinp sample gate_p vdd vss sample_switch
 xss_n vinn sample gate_n vdd vss sample_switch
 xdac_p top_p vinp gate_p sample track
@@ -39,8 +36,8 @@ xdac_n top_n vinn gate_n sample track
 * comparator and cancellation loop
 * inp is the N-side top plate, so dec = 1 when the input lies above the trial level
 xcore top_n top_p vcm eval cal pre pump_full pump_half pump_third dec bp bn vdd vss core
-* stand-in for the n-well to substrate junctions of the two bodies: the kit has no plain n-well
-* diode, and its ddnwpsub models that junction by area and perimeter; each drawn well is 7.64 x 3.78 um
+* each body's well junction, as ddnwpsub of the drawn 7.64 x 3.78 um well; the kit has no
+* plain n-well diode
 xwell_p bp vss ddnwpsub w=7.64u l=3.78u
 xwell_n bn vss ddnwpsub w=7.64u l=3.78u
 .ends argot
@@ -48,17 +45,17 @@ xwell_n bn vss ddnwpsub w=7.64u l=3.78u
 .subckt port_buffer in out vdd vss
 xp1 mid in vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xn1 mid in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* second stage drives up to two block inputs and the route
+* sized for two block inputs and the route
 xp2 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xn2 out mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-* estimated route to the block, about 100 um of Metal2
+* about 100 um of Metal2
 cwire out vss 10f
 .ends port_buffer
 
 .subckt clock_gate clk enable eval vdd vss
 xpe enable_b enable vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xne enable_b enable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* eval_raw = nor(clk, enable_b); series pmos doubled for equal edges
+* nor(clk, enable_b), series pmos doubled for equal edges
 xpa norb clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 xpb eval_raw enable_b norb vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 xna eval_raw clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1

@@ -4,15 +4,14 @@
 + comp_en cal pre pump_full pump_half pump_third dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1
 + dout0 done raw raw_valid vdd vss
 
-* input bridges, threshold at half the supply
+* input bridges at half supply
 ain [%vd(dec vss) %vd(tm_short vss) %vd(tm_raw vss) %vd(rst_n vss)
 + %vd(clk vss)] [d_dec d_tm_short d_tm_raw d_rst_n d_clk] input_bridge
 .model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2}
 + rise_delay=10p fall_delay=10p
 
-* d_cosim maps the first node of a vector to its most significant bit and
-* takes the wrapper's output vectors in the order vlnggen declares them:
-* digital_outputs[12:0], then analog_outputs[27:0]
+* d_cosim maps a vector's first node to its most significant bit and takes the
+* outputs in vlnggen's order: digital_outputs[12:0], then analog_outputs[27:0]
 actrl [d_dec d_tm_short d_tm_raw d_rst_n d_clk]
 + [d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1
 + d_dout0 d_done d_raw d_raw_valid
@@ -20,11 +19,11 @@ actrl [d_dec d_tm_short d_tm_raw d_rst_n d_clk]
 + d_dac_p3 d_dac_p2 d_dac_p1 d_dac_p0 d_dac_n9 d_dac_n8 d_dac_n7 d_dac_n6
 + d_dac_n5 d_dac_n4 d_dac_n3 d_dac_n2 d_dac_n1 d_dac_n0 d_comp_en d_cal
 + d_pre d_pump_full d_pump_half d_pump_third] controller_rtl
-* library built by make cosim; delay about a stdcell flop's clock to output
+* from make cosim; delay about a stdcell flop's clock to output
 .model controller_rtl d_cosim simulation="$ROOT/build/cosim/argot_ctrl_cosim.so"
 + delay=150p
 
-* output bridges, the controller's own drivers
+* output bridges as drivers
 aout [d_sample d_track d_dac_p9 d_dac_p8 d_dac_p7 d_dac_p6 d_dac_p5
 + d_dac_p4 d_dac_p3 d_dac_p2 d_dac_p1 d_dac_p0 d_dac_n9 d_dac_n8 d_dac_n7
 + d_dac_n6 d_dac_n5 d_dac_n4 d_dac_n3 d_dac_n2 d_dac_n1 d_dac_n0 d_comp_en

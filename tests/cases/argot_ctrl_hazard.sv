@@ -1,9 +1,8 @@
 `timescale 1ps/1ps
 
-// dac_p and dac_n are ands of code and convert, which glitch where both
-// change at one edge; RTL only, as it reads the registers by name. Each
-// hazard also counts as a failure of the logic bench, which prints its
-// failures half a period after the last edge checked here.
+// code and convert changing at one edge glitch dac_p and dac_n; RTL only, as it reads
+// registers by name; each hazard is also a bench failure, printed half a period after
+// the last edge checked here
 module argot_ctrl_hazard;
 
   integer hazards = 0;

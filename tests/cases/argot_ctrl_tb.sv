@@ -4,10 +4,10 @@ module argot_ctrl_tb;
 
   localparam int PERIOD = 83334;
   localparam int HALF = PERIOD / 2;
-  // outputs are read this long after a clock edge
+  // read delay after an edge
   localparam int SETTLE = 2000;
   localparam int REFRESH_PERIOD = 200;
-  // the reset release synchroniser starts the first frame at the third edge
+  // first frame at third edge
   localparam int START_EDGES = 3;
   localparam int RESET_WIDTH = 3 * PERIOD;
 
@@ -54,7 +54,7 @@ module argot_ctrl_tb;
   logic [9:0] register = '0;
   logic [9:0] result = '0;
   logic       result_new = 1'b0;
-  // the pins as registered at the edge into cycle 11, and the modes of the frame
+  // registered pins and frame modes
   logic       request_raw = 1'b0;
   logic       request_short = 1'b0;
   logic       raw_mode = 1'b0;
@@ -74,20 +74,20 @@ module argot_ctrl_tb;
     logic track_high;
     if (in_reset || start_edges < START_EDGES) return reset_outputs();
     refresh = kind == REFRESH;
-    // with TM_RAW a refresh frame is precharge only
+    // precharge-only refresh under TM_RAW
     if (refresh && raw_mode)
       return {1'b0, 1'b1, 10'd0, 10'd0, 1'b0, 1'b0, 1'b1, 3'b111, result, result_new, 2'b00};
     if (refresh) begin
-      // the pump steps to 1/2, 1/3 and 1/4 in cycles 8, 9 and 10
+      // pump at 1/2, 1/3 and 1/4 in cycles 8 to 10
       return {1'b0, 1'b1, 10'd0, 10'd0, cycle >= 5 && cycle <= 10,
               cycle >= 5 && cycle <= 10, cycle <= 4, cycle < 8 || cycle > 10,
               cycle < 9 || cycle > 10, cycle != 10, result, result_new, 2'b00};
     end
-    // top plates on VCM, bottom plates on VREFN, the comparator fired in every cycle
+    // short frame fires every cycle
     if (kind == SHORT)
       return {1'b0, 1'b1, 10'd0, 10'd0, 1'b1, 1'b0, raw_mode, 3'b111, result, result_new,
               raw_bit, raw_strobe};
-    // the top plates open at the falling edge in cycle 1
+    // track falls mid cycle 1
     track_high = cycle == 0 || (cycle == 1 && !after_fall);
     return {cycle <= 1, track_high, register, ~register, cycle >= 2, 1'b0, raw_mode, 3'b111,
             result, result_new, 2'b00};
@@ -111,13 +111,13 @@ module argot_ctrl_tb;
 
   always #(HALF) clk = ~clk;
 
-  // the run takes about 15500 cycles
+  // run takes about 15500 cycles
   initial begin
     #(20000 * PERIOD);
     $fatal(1, "watchdog: the run did not finish in 20000 cycles");
   end
 
-  // dec changes a quarter period before each rising edge
+  // dec changes before each rise
   always @(negedge clk) begin
     #(HALF / 2);
     dec = $random(seed);
@@ -127,7 +127,7 @@ module argot_ctrl_tb;
     if (!in_reset) begin
       if (start_edges < START_EDGES) begin
         start_edges = start_edges + 1;
-        // the pins are registered at every edge of the reset release but the last
+        // pins registered at every release edge but the last
         if (start_edges < START_EDGES) begin
           request_raw = tm_raw;
           request_short = tm_short;
@@ -146,14 +146,14 @@ module argot_ctrl_tb;
         if (kind == CONVERSION && cycle >= 2) register[11 - cycle] = dec;
         next_kind = kind;
         if (cycle == 11) begin
-          // a mode change, or the 200th frame since the last refresh, brings a refresh frame
+          // refresh on change or period
           change = request_raw != raw_mode || request_short != short_mode;
           since_refresh = since_refresh + 1;
           if (change || since_refresh == REFRESH_PERIOD) next_kind = REFRESH;
           else next_kind = request_short ? SHORT : CONVERSION;
           if (kind == CONVERSION) begin
             conversions = conversions + 1;
-            // a conversion is not reported into a frame of another mode
+            // not reported into another mode's frame
             if (!change) begin
               result = register;
               result_new = 1'b1;
@@ -161,7 +161,7 @@ module argot_ctrl_tb;
             end
           end
         end
-        // a decision is shown in the next cycle if that cycle is in a short frame too
+        // shown next cycle if still short
         raw_strobe = kind == SHORT && next_kind == SHORT;
         raw_bit = raw_strobe && dec;
         if (raw_strobe) valid_decisions = valid_decisions + 1;
@@ -209,21 +209,21 @@ module argot_ctrl_tb;
     short_mode = 1'b0;
     raw_bit = 1'b0;
     raw_strobe = 1'b0;
-    // the reset acts without a clock edge
+    // asynchronous reset check
     #1000 check("in reset", 1'b0);
     #(width - 1000);
     rst_n = 1'b1;
     in_reset = 1'b0;
   endtask
 
-  // the pins change a quarter period before the rising edge that ends the cycle
+  // pins change late in a cycle
   task automatic change_at(input integer at_cycle, input logic [1:0] mode);
     do @(negedge clk); while (in_reset || start_edges < START_EDGES || cycle != at_cycle);
     #(HALF / 2);
     {tm_raw, tm_short} = mode;
   endtask
 
-  // until the new mode has run one whole frame after its refresh frame
+  // wait in the new mode
   task automatic settle(input logic [1:0] mode, input integer frames);
     integer target;
     while ({raw_mode, short_mode} !== mode) @(negedge clk);
@@ -231,8 +231,7 @@ module argot_ctrl_tb;
     while (frame < target) @(negedge clk);
   endtask
 
-  // an Euler circuit of the twelve changes between the four modes {tm_raw, tm_short},
-  // from 00 back to 00
+  // Euler circuit of all twelve mode changes, 00 back to 00
   localparam logic [25:0] CIRCUIT = 26'b00_01_10_11_00_10_00_11_01_11_10_01_00;
 
   function automatic logic [1:0] circuit(input integer step);
@@ -245,25 +244,25 @@ module argot_ctrl_tb;
     #(RESET_WIDTH + 10000);
     rst_n = 1'b1;
     in_reset = 1'b0;
-    // past the second refresh frame, then a reset in the middle of a frame
+    // second refresh, then mid-frame reset
     wait (frame == REFRESH_PERIOD + 3 && cycle == 6);
     #(HALF / 3);
     assert_reset(RESET_WIDTH);
     wait (frame == 4 && cycle == 0);
-    // every mode change in every cycle of the frame
+    // each change in each cycle
     for (int at_cycle = 0; at_cycle < 12; at_cycle++)
       for (int step = 1; step < 13; step++) begin
         change_at(at_cycle, circuit(step));
         settle(circuit(step), 2);
       end
-    // past a periodic refresh frame in three modes
+    // periodic refresh in three modes
     change_at(3, 2'b11);
     settle(2'b11, 205);
     change_at(8, 2'b01);
     settle(2'b01, 205);
     change_at(0, 2'b10);
     settle(2'b10, 205);
-    // reset in the middle of a frame with both pins high, then TM_RAW released
+    // reset with both pins high
     change_at(5, 2'b11);
     wait (cycle == 9);
     #(HALF / 3);
