@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / 'tests' / 'cases' / 'argot_ctrl_tb.sv'
+COUNT_BENCH = ROOT / 'tests' / 'cases' / 'argot_ctrl_count_tb.sv'
 HAZARD = ROOT / 'tests' / 'cases' / 'argot_ctrl_hazard.sv'
 STDCELL = Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / 'ihp-sg13g2' / 'libs.ref' / 'sg13g2_stdcell' / 'verilog'
 DESIGNS = {
@@ -16,11 +17,11 @@ DESIGNS = {
 }
 
 
-def run_bench(tmp_path, sources):
+def run_bench(tmp_path, sources, bench=BENCH):
     for path in sources:
         assert path.is_file(), f'{path} is missing (make synth builds the netlist)'
     program = tmp_path / 'bench.vvp'
-    subprocess.run(['iverilog', '-g2012', '-o', str(program), str(BENCH)]
+    subprocess.run(['iverilog', '-g2012', '-o', str(program), str(bench)]
                    + [str(path) for path in sources],
                    check=True, capture_output=True, text=True)
     run = subprocess.run(['vvp', '-n', str(program)], capture_output=True, text=True)
@@ -68,3 +69,16 @@ def test_hazard_counts_as_failure(tmp_path):
     # and the change into the first dwell
     assert figures['hazards'] == 2 + 6 * 12 + 1, output[-2000:]
     assert figures['failures'] == figures['hazards'], output[-2000:]
+
+
+# one refresh frame and 199 short frames a period: cycle 0 of the first short
+# frame shows nothing and the decision of cycle 11 of the last is dropped, so
+# 11 + 198 x 12 valid cycles
+@pytest.mark.parametrize('design', sorted(DESIGNS))
+def test_valid_decisions_of_short_frames(tmp_path, design):
+    sources = [path for path in DESIGNS[design] if path != HAZARD]
+    output, figures = run_bench(tmp_path, sources, COUNT_BENCH)
+    assert [figures.get('valid_after_%d_frames' % frames) for frames in (200, 400, 600)] \
+        == [2387, 4774, 7161], output[-2000:]
+    assert figures['unknown'] == 0
+    assert figures['raw_without_valid'] == 0

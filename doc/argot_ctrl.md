@@ -34,7 +34,7 @@ TM_RAW and TM_SHORT are registered at the rising edge that starts cycle 11, and 
 | 0, 1 | short | cancellation in cycles 5 to 10 |
 | 1, 1 | short, pre high throughout | precharge only: pre high, cal and comp_en low |
 
-With TM_RAW the bodies stay precharged to VDD and the pump, which runs only while cal is high, stays off, so the comparator keeps its raw offset. In a short frame sample is low, track is high (top plates on VCM), dac_p and dac_n are 0 (every bottom plate on VREFN), cal is low, so the latch is enabled, and comp_en is high in every cycle. The decision of each cycle is registered at the rising edge that ends it, so raw and raw_valid show it through the next cycle. Cycle 0 of a short frame after a refresh frame shows no decision, and the decision of cycle 11 before a refresh frame is dropped, so raw_valid is low through every refresh frame and a period of 200 frames in TM_SHORT holds 199 x 12 - 2 = 2386 valid decisions. raw is low wherever raw_valid is low. A record for the estimator is described in the estimator's document.
+With TM_RAW the bodies stay precharged to VDD and the pump, which runs only while cal is high, stays off, so the comparator keeps its raw offset. In a short frame sample is low, track is high (top plates on VCM), dac_p and dac_n are 0 (every bottom plate on VREFN), cal is low, so the latch is enabled, and comp_en is high in every cycle. The decision of each cycle is registered at the rising edge that ends it, so raw and raw_valid show it through the next cycle. Cycle 0 of a short frame after a refresh frame shows no decision, since the refresh frame made none, and the decision of cycle 11 before a refresh frame is dropped, so raw_valid is low through every refresh frame. A period of 200 frames in TM_SHORT is one refresh frame and 199 short frames, whose 199 x 12 = 2388 decisions lose only that last one, so it holds 2387 valid decisions: 11 in the first short frame and 12 in each of the other 198. raw is low wherever raw_valid is low. A record for the estimator is described in the estimator's document.
 
 RAW and RAW_VALID leave the macro through the controller's output bridges, as DOUT and DONE do, so spice/argot.spice has no port buffers for them; the bit lines and the phase outputs have theirs because they drive the analog blocks.
 
@@ -125,7 +125,7 @@ The setup slack is that of dec; every gate's enable is timed, with over 80 ns of
 | Test | What it runs |
 |---|---|
 | tests/test_controller_cosim.py | tests/cases/controller_cosim.sp in ngspice: reset, refresh timing, five conversions (codes 1023, 341, 204, 240 and 768), done count, the DAC code on both sides after each of the ten trials of code 204 |
-| tests/test_controller_logic.py | tests/cases/argot_ctrl_tb.sv in Icarus against its reference model, on the RTL and on the netlist, every output after each edge: two refresh periods, a reset in the middle of a frame, each of the twelve changes between the four modes with the pins changed in each of the twelve cycles of a frame (144 changes), 205 frames in each of three test modes, a reset with both pins high and TM_RAW released after it, unknown outputs in reset; on the RTL, tests/cases/argot_ctrl_hazard.sv counts edges that change both convert and code. tests/cases/fault_mode_no_refresh.patch, a planted fault, drops the refresh frame after a mode change |
+| tests/test_controller_logic.py | tests/cases/argot_ctrl_tb.sv in Icarus against its reference model, on the RTL and on the netlist, every output after each edge: two refresh periods, a reset in the middle of a frame, each of the twelve changes between the four modes with the pins changed in each of the twelve cycles of a frame (144 changes), 205 frames in each of three test modes, a reset with both pins high and TM_RAW released after it, unknown outputs in reset; on the RTL, tests/cases/argot_ctrl_hazard.sv counts edges that change both convert and code. tests/cases/fault_mode_no_refresh.patch, a planted fault, drops the refresh frame after a mode change. tests/cases/argot_ctrl_count_tb.sv, on the RTL and on the netlist, holds TM_SHORT high from reset and counts the cycles with raw_valid high, sampled while clk is low, over three refresh periods: 2387, 4774 and 7161 |
 | tests/test_controller_power.py | on the routed netlist: known answer, half clock rate, reset-only record, the cosimulation record, the 20 uW budget (a listed miss), the parasitics counted once, missing and partial SPEF, missing and damaged records |
 | tests/test_flow_report.py | the flow report parser on excerpts in tests/cases: known answer, both orders of the two corners, a clean route, a missing section, file or count, garbled lines |
 | tests/test_controller_timing.py | setup and hold slack at the slow and fast corners, as in the table above, and a timed enable on each gate |

@@ -117,7 +117,7 @@ TM_RAW and TM_SHORT are read at frame boundaries (registered in cycle 11, taken 
 | 0, 1 | short frames: raw decisions of the cancelled comparator | cancellation, RAW_VALID low |
 | 1, 1 | short frames: raw decisions of the uncancelled comparator | precharge only, RAW_VALID low |
 
-While the sampled TM_RAW is high the precharge switches stay on and the pump stays off in every frame, so the comparator keeps its raw offset. In a short frame both top plates sit on VCM and every bottom plate on a reference, and the comparator fires in each of the 12 cycles with its latch enabled. Each decision is on RAW through the cycle after it, with RAW_VALID high; RAW_VALID is low through every refresh frame and in the first cycle after one, so 200 frames in TM_SHORT hold 2386 valid decisions.
+While the sampled TM_RAW is high the precharge switches stay on and the pump stays off in every frame, so the comparator keeps its raw offset. In a short frame both top plates sit on VCM and every bottom plate on a reference, and the comparator fires in each of the 12 cycles with its latch enabled. Each decision is on RAW through the cycle after it, with RAW_VALID high; RAW_VALID is low through every refresh frame and in the first cycle after one, so 200 frames in TM_SHORT, one refresh frame and 199 short frames, hold 2387 valid decisions: all 2388 decisions of the short frames but the last, which would be shown in the refresh frame.
 
 A tester screens the cancelled offset as follows.
 
