@@ -11,31 +11,65 @@ positive input VINP - VINN and gives more ones. Within plus and minus 2 sigma
 the offset is printed; beyond, only its sign. --noise-mv also prints the offset
 in mV for a known noise.
 
-Exit codes: 0 for an estimate, 1 for a record that is missing, empty, truncated
-(fewer than 4096 valid decisions) or garbled, 2 for a wrong command line.
+Trailing blank lines and white space at line ends are accepted. The line
+"result = estimate" or "result = sign" says which was given.
+
+Exit codes: 0 for an estimate, 3 for its sign only, 1 for a record that is
+missing, not UTF-8 text, empty, truncated (fewer than 4096 valid decisions) or
+garbled, 2 for a wrong command line, such as a noise that is not a finite
+positive number.
 """
 import argparse
+import math
+import re
 import statistics
 import sys
 
 DECISIONS = 4096
 RANGE_SIGMA = 2.0
 HEADER = ["raw", "raw_valid"]
+GZIP_MAGIC = b"\x1f\x8b"
+# tab, carriage return and line feed are the only control characters of a record
+CONTROL = re.compile(r"[\x00-\x08\x0b-\x0c\x0e-\x1f\x7f]")
+# exit codes; argparse's own 2 is that of a wrong command line
+ESTIMATE = 0
+BAD_RECORD = 1
+SIGN_ONLY = 3
 
 
 class RecordError(ValueError):
     pass
 
 
-def read_record(path):
-    """The valid decisions of a record, in order."""
+def text_lines(path):
+    """The lines of a record, less any blank lines at its end; anything but UTF-8 text is an error."""
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
+        with open(path, "rb") as handle:
+            data = handle.read()
     except OSError as error:
         raise RecordError("cannot read %s: %s" % (path, error.strerror)) from None
+    if data.startswith(GZIP_MAGIC):
+        raise RecordError("%s:1: gzip-compressed, not a text record" % path)
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise RecordError("%s:%d: byte 0x%02x is not UTF-8 text" % (
+            path, data.count(b"\n", 0, error.start) + 1, data[error.start])) from None
+    control = CONTROL.search(text)
+    if control:
+        raise RecordError("%s:%d: control character 0x%02x, not a text record" % (
+            path, text.count("\n", 0, control.start()) + 1, ord(control[0])))
+    lines = text.split("\n")
+    while lines and not lines[-1].strip():
+        lines.pop()
+    return lines
+
+
+def read_decisions(path):
+    """The valid decisions of a record, in order, and the number of its last line."""
     decisions = []
     header = False
+    lines = text_lines(path)
     for number, line in enumerate(lines, start=1):
         if line.startswith("#"):
             continue
@@ -51,7 +85,12 @@ def read_record(path):
             decisions.append(int(fields[0]))
     if not header:
         raise RecordError("%s: empty record" % path)
-    return decisions
+    return decisions, len(lines)
+
+
+def read_record(path):
+    """The valid decisions of a record, in order."""
+    return read_decisions(path)[0]
 
 
 def write_record(path, samples):
@@ -78,32 +117,45 @@ def estimate(decisions):
     return result
 
 
+def noise_mv(text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError("must be a finite positive number of mV, not %r" % text)
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m argot.estimator",
         description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("record", help="TM_SHORT record, one line of RAW and RAW_VALID per cycle")
-    parser.add_argument("--noise-mv", type=float, help="comparator rms noise, to print the offset in mV")
+    parser.add_argument("--noise-mv", type=noise_mv, help="comparator rms noise, to print the offset in mV")
     args = parser.parse_args(argv)
-    if args.noise_mv is not None and not args.noise_mv > 0:
-        parser.error("--noise-mv must be positive")
+    where = ""
     try:
-        result = estimate(read_record(args.record))
+        decisions, last_line = read_decisions(args.record)
+        # a truncated record ends at its last line
+        where = "%s:%d: " % (args.record, last_line)
+        result = estimate(decisions)
     except RecordError as error:
-        print("estimator: %s" % error, file=sys.stderr)
-        return 1
+        print("estimator: %s%s" % (where, error), file=sys.stderr)
+        return BAD_RECORD
+    print("result = %s" % ("estimate" if "offset_sigma" in result else "sign"))
     print("decisions = %d" % result["decisions"])
     print("ones = %d" % result["ones"])
     print("ones_fraction = %.6f" % result["ones_fraction"])
     print("offset_sign = %d" % result["offset_sign"])
-    if "offset_sigma" in result:
-        print("offset_sigma = %.4f" % result["offset_sigma"])
-        if args.noise_mv is not None:
-            print("offset_mv = %.4f" % (result["offset_sigma"] * args.noise_mv))
-    else:
+    if "offset_sigma" not in result:
         print("estimator: the offset lies beyond %.0f sigma; only its sign is given" % RANGE_SIGMA,
               file=sys.stderr)
-    return 0
+        return SIGN_ONLY
+    print("offset_sigma = %.4f" % result["offset_sigma"])
+    if args.noise_mv is not None:
+        print("offset_mv = %.4f" % (result["offset_sigma"] * args.noise_mv))
+    return ESTIMATE
 
 
 if __name__ == "__main__":
