@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from argot import adc_dc, linearity
+from argot import adc_dc, controller_power, linearity, model
 from test_linearity import INPUTS
 
 VDD = 1.2
@@ -143,3 +143,40 @@ def test_power_without_a_source_fails(tmp_path):
     write_power(tmp_path / "adc_power.txt", lines=("vdd -30e-6", "vrefp -8e-6"))
     with pytest.raises(ValueError, match="vrefn"):
         adc_dc.read_power(tmp_path / "adc_power.txt")
+
+
+def test_power_adds_the_controller(tmp_path, capsys, monkeypatch):
+    # a fixed estimate stands in for the OpenSTA run, so the sum is known
+    def estimate(record):
+        assert record == str(tmp_path / "controller.vcd")
+        return {"controller_power_uw": 12.5}
+    monkeypatch.setattr(controller_power, "controller_power", estimate)
+    write_record(tmp_path / "adc_record.txt", ideal_codes())
+    write_power(tmp_path / "adc_power.txt")
+    assert adc_dc.main(str(tmp_path)) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["controller_power_uw"]) == pytest.approx(12.5, abs=1e-3)
+    assert float(figures["power_uw"]) == pytest.approx(39.001 + 12.5, abs=1e-3)
+
+
+def agreement_of(tmp_path, monkeypatch, changes):
+    """The agreement of the ideal model with a record of its own codes, each change added at its point."""
+    monkeypatch.setattr(model, "blocks", lambda folder: (model.Converter(model.ideal_weights(),
+                                                                         model.ideal_weights()), {}))
+    codes = ideal_codes()
+    for point, change in changes.items():
+        codes[point] += change
+    write_record(tmp_path / "adc_record.txt", codes)
+    return adc_dc.agreement(str(tmp_path))
+
+
+def test_agreement_of_the_model_own_codes(tmp_path, monkeypatch):
+    # the record's inputs are VINP - VINN; the model's sides must each take half of it
+    assert agreement_of(tmp_path, monkeypatch, {}) == 0
+
+
+# the model's codes above the record's at one point and below at another, the larger
+# difference in either direction
+@pytest.mark.parametrize("changes", [{3: -3, 9: 2}, {3: 3, 9: -2}, {3: 2, 9: -3}, {3: -2, 9: 3}])
+def test_agreement_is_the_largest_difference_either_way(tmp_path, monkeypatch, changes):
+    assert agreement_of(tmp_path, monkeypatch, changes) == 3

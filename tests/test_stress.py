@@ -121,3 +121,54 @@ def test_wrong_port_count_fails(folder):
     result = run(folder)
     assert result.returncode == 1
     assert 'ports' in result.stderr
+
+
+ONE_DEVICE = """* one transistor
+.subckt single d g s b
+xm d g s b sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends
+"""
+
+TERMINAL_NODES = {'drain': 'nd', 'gate': 'ng', 'source': 'ns', 'body': 'nb'}
+
+
+def one_device(folder, vectors, nodes='nd ng ns nb', cells=ONE_DEVICE):
+    (folder / 'cells.spice').write_text(cells)
+    (folder / 'run.sp').write_text(f'title\n.include cells.spice\nxdut {nodes} single\n.end\n')
+    write_raw(folder / 'stress.raw', {'time': [0, 1e-9, 2e-9]} | vectors)
+    return run(folder)
+
+
+# the pair's two terminals reach 1.1 V and -0.4 V at one time, either way round, while the
+# other two stay between them, so that pair alone is worst, at 1.5 V
+@pytest.mark.parametrize('sign', [1, -1])
+@pytest.mark.parametrize('pair', ['drain-gate', 'drain-source', 'drain-body', 'gate-source',
+                                  'gate-body', 'source-body'])
+def test_each_pair_worst_in_turn(tmp_path, pair, sign):
+    first, second = pair.split('-')
+    waves = {name: [0.2, 0.3 + 0.05 * index, 0.1] for index, name in enumerate(TERMINAL_NODES)}
+    waves[first] = [0.2, 0.35 + sign * 0.75, 0.2]
+    waves[second] = [0.2, 0.35 - sign * 0.75, 0.2]
+    result = one_device(tmp_path, {f'v({TERMINAL_NODES[name]})': wave for name, wave in waves.items()})
+    assert result.returncode == 0, result.stderr
+    assert 'worst xdut.xm ' + pair in result.stdout
+    assert 'stress_v = 1.5000' in result.stdout
+
+
+def test_node_named_gnd_reads_zero(tmp_path):
+    # gnd has no vector of its own; the drain sits 1.45 V above the body on it
+    result = one_device(tmp_path, {'v(nd)': [0.0, 1.45, 0.0], 'v(ng)': [0.6, 0.6, 0.6],
+                                   'v(ns)': [0.3, 0.3, 0.3]}, nodes='nd ng ns gnd')
+    assert result.returncode == 0, result.stderr
+    assert 'worst xdut.xm drain-body' in result.stdout
+    assert 'stress_v = 1.4500' in result.stdout
+
+
+def test_dollar_comment_adds_no_node(tmp_path):
+    # read with its comment, the transistor's line has seven nodes and the model after $
+    cells = ONE_DEVICE.replace('m=1\n', 'm=1 $ was sg13_lv_pmos\n')
+    result = one_device(tmp_path, {'v(nd)': [0.0, 1.2, 0.0], 'v(ng)': [0.0, 0.0, 0.0],
+                                   'v(ns)': [0.0, 0.0, 0.0], 'v(nb)': [0.0, 0.0, 0.0]}, cells=cells)
+    assert result.returncode == 0, result.stderr
+    assert '1 transistors' in result.stdout
+    assert 'stress_v = 1.2000' in result.stdout
