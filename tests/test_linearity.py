@@ -103,3 +103,26 @@ def test_bad_points_fail(function, inputs, codes):
 def test_missing_or_garbled_points_fail(function, inputs, codes):
     with pytest.raises((ValueError, TypeError)):
         function(inputs, codes)
+
+
+# a converter stuck at one code, at mid scale and at either rail
+@pytest.mark.parametrize("code", [0, 512, 1023])
+@pytest.mark.parametrize("function", [linearity.offset_v, linearity.endpoint_error_lsb])
+def test_flat_codes_fail(function, code):
+    with pytest.raises(ValueError, match="do not rise"):
+        function(INPUTS, np.full(len(INPUTS), code))
+
+
+# codes that rise from end to end with a least-squares slope of exactly zero; the inputs are
+# multiples of 2**-10 V, so the zero is exact, and the fit in floating point reads it as 0
+# in the first case and as +7.5e-16 in the second
+@pytest.mark.parametrize("first", [-2, 2])
+def test_zero_slope_fails(first):
+    inputs = (np.arange(5) + first) * 2.0 ** -10
+    with pytest.raises(ValueError, match="do not rise"):
+        linearity.offset_v(inputs, [0, 2, 5, 0, 1])
+
+
+def test_equal_end_codes_fail():
+    with pytest.raises(ValueError, match="do not rise"):
+        linearity.endpoint_error_lsb([0.1e-3, 0.2e-3, 0.3e-3], [5, 7, 5])
