@@ -184,3 +184,15 @@ def test_negative_weight_fails():
 def test_signal_bin_outside_the_spectrum_fails():
     with pytest.raises(ValueError):
         model.sndr_db(np.zeros(64), 40)
+
+
+# each side's kT/C from its own top plate: 64.36 uV rms at 1 pF and 27 C, half that at 4 pF;
+# the two sides unequal in both orders
+@pytest.mark.parametrize("ctop_p_ff, ctop_n_ff, ktc_p_uv, ktc_n_uv",
+                         [("1000", "4000", 64.36, 32.18), ("4000", "1000", 32.18, 64.36)])
+def test_each_side_takes_its_own_ktc(ctop_p_ff, ctop_n_ff, ktc_p_uv, ktc_n_uv):
+    converter, parameters = model.from_decks(oc_log(), cdac_log(ctop_p_ff=ctop_p_ff, ctop_n_ff=ctop_n_ff),
+                                             1.0, 0.2, 0.3, 27)
+    assert 1e6 * converter.ktc_p_v == pytest.approx(ktc_p_uv, rel=1e-3)
+    assert 1e6 * converter.ktc_n_v == pytest.approx(ktc_n_uv, rel=1e-3)
+    assert parameters["ktc_uv"] == pytest.approx(np.hypot(64.36, 32.18) / 0.98, rel=1e-3)
