@@ -15,9 +15,9 @@ Trailing blank lines and white space at line ends are accepted. The line
 "result = estimate" or "result = sign" says which was given.
 
 Exit codes: 0 for an estimate, 3 for its sign only, 1 for a record that is
-missing, not UTF-8 text, empty, truncated (fewer than 4096 valid decisions) or
-garbled, 2 for a wrong command line, such as a noise that is not a finite
-positive number.
+missing, not UTF-8 text, holding a control character such as NUL, empty,
+truncated (fewer than 4096 valid decisions) or garbled, 2 for a wrong command
+line, such as a noise that is not a finite positive number.
 """
 import argparse
 import math

@@ -130,7 +130,7 @@ A tester screens the cancelled offset as follows.
 |---|---|
 | 0 | an estimate of the offset |
 | 3 | the offset's sign alone |
-| 1 | a bad record: missing, not UTF-8 text (a binary or gzip-compressed file), empty, truncated or garbled; the message names the file and line |
+| 1 | a bad record: missing, not UTF-8 text (a binary or gzip-compressed file), holding a control character such as NUL, empty, truncated or garbled; the message names the file and line |
 | 2 | a wrong command line, such as a noise that is not finite and positive |
 
 The estimator takes the ones fraction p of the first 4096 valid decisions and prints the offset Phi^-1(p) in units of the comparator's rms noise, and in mV with --noise-mv; beyond plus and minus 2 sigma it prints only the sign. A record spans at least one refresh frame, so it reads the static residual plus the mean of the frozen errors of the refreshes in it. At tt the 2-sigma range is plus and minus 0.48 mV, so a part whose estimate comes back as a sign alone has a cancelled offset above that; raising TM_RAW as well gives the raw offset, several sigma of noise on most parts, whose sign shows that the loop acts. The modes bench runs a short form of this sequence on the whole macro on transistors, a reset with both pins high and TM_RAW released after one short frame (see Electrical characteristics).

@@ -44,7 +44,7 @@ A positive offset acts as a positive input VINP - VINN and gives more ones, sinc
 |---|---|
 | 0 | an estimate: result = estimate |
 | 3 | the sign only: result = sign |
-| 1 | a bad record: missing, not UTF-8 text, empty, truncated (fewer than 4096 valid decisions) or garbled |
+| 1 | a bad record: missing, not UTF-8 text, holding a control character such as NUL, empty, truncated (fewer than 4096 valid decisions) or garbled |
 | 2 | a wrong command line, such as a noise that is not finite and positive |
 
 Each status differs, so a screening script needs no text to tell an estimate from a sign: 0 is the only status of a figure in range, 1 and 2 keep their usual meanings of a failed run and of argparse's usage error, and 3 marks a part whose offset lies beyond the range. A bad record or command line prints nothing on standard output. The message of a bad record, on standard error, names the file and the line at fault; a truncated record's line is its last.
