@@ -270,8 +270,9 @@ reason for none, and the test or run that covers it. A row whose test belongs to
        acceptance, the estimator's range and noise, and the model's N-side kT/C passed every
        test; the modes post typed in a residual bound from one run.
      - major
-     - Fixed. A known-answer test for each, in both orders where a worst is picked; the modes
-       bound is read from the same run.
+     - Fixed for the mutants: a known-answer test for each, in both orders where a worst is
+       picked. The modes bound is not fixed: the modes run has no figure that sizes the residual,
+       and a trip search on the whole macro is not built (pending: modes_residual_bound).
      - `make test`
    * - 30
      - 200 TM_SHORT frames hold 2387 valid decisions, not 2386; three notes judged stress against
