@@ -67,7 +67,7 @@ def main(folder):
     analog_uw = 1e6 * sum(abs(power[name]) for name in SOURCES)
     print("analog_power_uw = %.3f" % analog_uw)
 
-    # a missing estimate leaves power_uw unprinted, so its row fails rather than reads low
+    # no estimate leaves power_uw unprinted, so its row fails rather than reads low
     try:
         controller = controller_power.controller_power(os.path.join(folder, "controller.vcd"))
     except controller_power.PowerError as error:

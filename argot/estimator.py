@@ -29,9 +29,9 @@ DECISIONS = 4096
 RANGE_SIGMA = 2.0
 HEADER = ["raw", "raw_valid"]
 GZIP_MAGIC = b"\x1f\x8b"
-# tab, carriage return and line feed are the only control characters of a record
+# disallowed control characters
 CONTROL = re.compile(r"[\x00-\x08\x0b-\x0c\x0e-\x1f\x7f]")
-# exit codes; argparse's own 2 is that of a wrong command line
+# exit codes; argparse exits 2 on a wrong command line
 ESTIMATE = 0
 BAD_RECORD = 1
 SIGN_ONLY = 3
@@ -137,7 +137,7 @@ def main(argv=None):
     where = ""
     try:
         decisions, last_line = read_decisions(args.record)
-        # a truncated record ends at its last line
+        # truncation reported at last line
         where = "%s:%d: " % (args.record, last_line)
         result = estimate(decisions)
     except RecordError as error:

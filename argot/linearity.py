@@ -40,8 +40,8 @@ def offset_v(inputs_v, codes, lsb_v=LSB_V):
     is v/lsb + 511.5. A positive offset reads as if the input were higher by that much.
     """
     x, y = _points(inputs_v, codes)
-    # the slope's sign in exact arithmetic: the floating-point fit reads a zero slope, flat
-    # codes included, as up to about 1e-15 either way, and a positive one gave 4e12 V of offset
+    # slope sign in exact arithmetic: the float fit reads a zero slope as up to about 1e-15
+    # either way, and a positive one gave 4e12 V of offset
     exact_x = [Fraction(value) for value in x]
     exact_y = [Fraction(value) for value in y]
     if len(x) * sum(a * b for a, b in zip(exact_x, exact_y)) <= sum(exact_x) * sum(exact_y):

@@ -11,9 +11,9 @@ GROUPS = ["512", "256", "128", "64", "32", "16", "8", "4", "2", "1", "dummy"]
 LSB_V = 1.6 / 1024
 BOLTZMANN = 1.380649e-23
 REFRESH_PERIOD = 200
-# pump current of each cancellation cycle as a share of the full current: 1/2, 1/3 and 1/4 in cycles 8 to 10
+# pump share of full current; 1/2, 1/3 and 1/4 in cycles 8 to 10
 PUMP_SHARES = np.array([1, 1, 1, 1 / 2, 1 / 3, 1 / 4])
-# the benches' input common mode
+# bench input common mode
 INPUT_COMMON_V = 0.6
 CONVERSIONS = 8192
 CYCLES = 251
@@ -156,8 +156,8 @@ def from_decks(oc_text, cdac_text, vrefp, vrefn, vcm, temp_c):
     if not (np.all(weights_p > 0) and np.all(weights_n > 0)):
         raise ValueError("cdac deck: a weight is not positive")
     converter = Converter(weights_p, weights_n, vrefp, vrefn, vcm)
-    # the hold's top plates against charge conservation give the sampling error of each side; the
-    # deck holds code 511 on both sides' bits, which is code 511 of the P side and 512 of the N side
+    # held top plates against charge conservation give each side's sampling error; the deck's
+    # code 511 on both sides' bits is code 511 of the P side and 512 of the N side
     sampled = np.array([cdac["sampled_v"]])
     top_p, _ = top_plates(converter, code_bits([511]), sampled, sampled)
     _, top_n = top_plates(converter, code_bits([512]), sampled, sampled)

@@ -7,20 +7,19 @@ from argot import decks, estimator
 
 CYCLES = 12
 START_EDGES = 3
-# the bench's schedule: TM_SHORT throughout, TM_RAW released in frame 1
+# modes bench frame kinds
 FRAMES = ["refresh", "short", "refresh", "short", "short"]
 BEFORE = 1
 AFTER = 3
 CANCEL_FRAME = 2
 FIRST_CANCEL_CYCLE = 5
-# the first step is a few ns after the edge; the record is linear at 1 ns
+# the step comes a few ns after the edge; record points are 1 ns apart
 SETTLE_S = 2e-9
-# A 10 mV input on inp steps v(bp) - v(bn) by -60.2 mV in the first cancellation cycle (loopgain
-# deck at tt), and the same input gives dec = 1. At 1 mV the step is 5.7 mV a mV, so small
-# offsets read about 5% low.
+# loopgain deck at tt: 10 mV on inp gives dec = 1 and steps v(bp) - v(bn) by -60.2 mV in the first
+# cancellation cycle; at 1 mV the step is 5.7 mV a mV, so small offsets read about 5% low
 STEP_PER_MV = -6.02e-3
-# The first step reads the offset with the second stage open, which differs from the latch's by the
-# static residual: 0.49 mV worst of 30 samples at ff_hot on the extracted core.
+# the first step sees the offset with the second stage open, off the latch's by the static
+# residual: 0.49 mV worst of 30 samples at ff_hot on the extracted core
 RESIDUAL_BOUND_MV = 0.5
 COLUMNS = ["v(clk)", "v(rst_n)", "v(raw)", "v(raw_valid)", "v(vdd)", "v(xargot.bp)",
            "v(xargot.bn)", "v(xargot.pre)", "v(xargot.cal)"]
@@ -49,8 +48,7 @@ def level(record, name, at):
 
 
 def cycles(record):
-    """Start, sample time and end of each cycle, from the third rising edge after the reset's
-    release; the record may end after the falling edge of its last cycle."""
+    """Start, sample and end times of each cycle from the third rising edge after reset; the last may end with the record."""
     time = record["time"]
     half = np.median(record["v(vdd)"]) / 2
     release = crossings(time, record["v(rst_n)"], half, True)
@@ -82,7 +80,7 @@ def figures(record):
                for _, sample, _ in table]
     kinds = [FRAMES[index // CYCLES] for index in range(len(table))]
 
-    # raw_valid high anywhere in a refresh frame, after the edge that starts it has settled
+    # raw_valid in refresh frames
     refresh_valid = 0
     for (start, _, end), kind in zip(table, kinds):
         if kind != "refresh":
@@ -91,7 +89,7 @@ def figures(record):
         if np.any(record["v(raw_valid)"][inside] > half_vdd[inside]):
             refresh_valid += 1
 
-    # decisions of a short frame are shown from its cycle 1 to cycle 0 of the next frame
+    # a frame's decisions show from its cycle 1 to the next frame's cycle 0
     def decisions(frame):
         chosen = []
         for index in range(frame * CYCLES + 1, (frame + 1) * CYCLES + 1):
@@ -104,12 +102,12 @@ def figures(record):
     if not before or not after:
         raise ValueError("no valid decision before or after the release (%d, %d)" % (len(before), len(after)))
 
-    # TM_RAW holds the precharge on and the pump off in frames 0 and 1
+    # TM_RAW holds precharge on and pump off in frames 0 and 1
     raw_cycles = table[:2 * CYCLES]
     cal_raw = sum(level(record, "v(xargot.cal)", sample) for _, sample, _ in raw_cycles)
     pre_low_raw = sum(1 - level(record, "v(xargot.pre)", sample) for _, sample, _ in raw_cycles)
 
-    # first cancellation cycle: the pump's first pulse lowers the body of the slower side
+    # first cancellation step
     start, _, end = table[CANCEL_FRAME * CYCLES + FIRST_CANCEL_CYCLE]
     difference = record["v(xargot.bp)"] - record["v(xargot.bn)"]
     step = np.interp(end - SETTLE_S, time, difference) - np.interp(start, time, difference)
@@ -133,9 +131,7 @@ def figures(record):
 
 
 def raw_offset_sign(cancel_mv, ones_after):
-    """The raw offset is the first step's offset plus the residual that the cancellation leaves, whose
-    sign the decisions after it give: its sign is known where the first step's offset exceeds the
-    residual's bound, or where both have one sign; 0 where it is not known."""
+    """Sign of the first step's offset plus the residual, or 0 where the residual's bound leaves it open."""
     step_sign = int(np.sign(cancel_mv))
     residual_sign = int(np.sign(ones_after - 0.5))
     if abs(cancel_mv) >= RESIDUAL_BOUND_MV or step_sign == residual_sign:

@@ -109,7 +109,7 @@ def spectrum(path):
         raise PlotError("%s: %s" % (path, error)) from error
     if header != ["bin", "frequency_khz", "power_dbfs"] or table.shape[1] != 3 or len(table) < 16:
         raise PlotError("%s: expected the columns bin, frequency_khz and power_dbfs, at least 16 rows" % path)
-    # the model converts at 1 MS/s, so frequency over the sample rate is kHz over 1000
+    # model at 1 MS/s, so f over fs is kHz over 1000
     return table[1:, 1] / 1000, table[1:, 2]
 
 

@@ -3,7 +3,7 @@ argot adc_dc: 16 dc conversions after a refresh frame
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/controller.spice
 
-* dc points: a code and a fraction of an lsb, the fractions (7i mod 16 + 0.5)/16 in shuffled order
+* point i is a code plus (7i mod 16 + 0.5)/16 lsb, so the fractions are shuffled
 .param lsb=1.5625m
 .param vd0={(40+0.03125-512)*lsb}
 .param vd1={(103+0.46875-512)*lsb}
@@ -22,7 +22,7 @@ argot adc_dc: 16 dc conversions after a refresh frame
 .param vd14={(921+0.15625-512)*lsb}
 .param vd15={(984+0.59375-512)*lsb}
 
-* supply and references, each through 50 ohm
+* supplies through 50 ohm
 vsup vdd 0 {vdd}
 vrp vrefp_src 0 {vrefp}
 rrp vrefp_src vrefp 50
@@ -31,8 +31,7 @@ rrn vrefn_src vrefn 50
 vcm vcm_src 0 {vcm}
 rcm vcm_src vcm 50
 
-* clock 12 MHz; reset is released while clk is low, and the synchroniser starts the refresh
-* frame at the third rising edge, 300 ns
+* 12 MHz clock; reset released while clk is low, refresh frame from the third rising edge, 300 ns
 vclk clk_src 0 pulse(0 {vdd} 50n 100p 100p 41.5667n 83.3333n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 100n 0 100.1n {vdd})
@@ -40,9 +39,8 @@ rrst rst_src rst_n 50
 rraw tm_raw 0 50
 rshort tm_short 0 50
 
-* the input ramps at 0.25 V/us a side through reset and the refresh frame, the slew of a
-* full-scale 100 kHz sine, so the cancellation is shown with a moving input; then dc steps
-* in the middle of each frame, after sampling
+* the input ramps through reset and refresh so the cancellation sees a moving input; dc steps
+* then come mid-frame, after sampling
 vinp vinp_src 0 pwl(0 0.4625 1.27u 0.7375 1.272u {0.6+vd0/2}
 + 1.8u {0.6+vd0/2} 1.802u {0.6+vd1/2}
 + 2.8u {0.6+vd1/2} 2.802u {0.6+vd2/2}
@@ -81,7 +79,7 @@ rinn vinn_src vinn 50
 xargot vdd 0 vinp vinn vrefp vrefn vcm clk rst_n tm_raw tm_short
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done raw raw_valid argot
 
-* output load: one digital input and its route each
+* one input and route each
 cd9 dout9 0 5f
 cd8 dout8 0 5f
 cd7 dout7 0 5f
@@ -94,8 +92,8 @@ cd1 dout1 0 5f
 cd0 dout0 0 5f
 cdone done 0 5f
 
-* the top plates float until the controller's first edge, so the operating point needs a
-* shunt; 1 Tohm draws at most 1.3 pA from any node, far below the junction leakage
+* top plates float until the first controller edge, so the operating point needs a shunt;
+* 1 Tohm draws at most 1.3 pA from any node, far below junction leakage
 .options rshunt=1e12
 
 .save v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
@@ -108,7 +106,7 @@ cdone done 0 5f
 set xtrtol=3
 run
 
-* power over the 16 conversion frames, refresh frame excluded
+* power over 16 conversions
 let p_vdd = -v(vdd)*i(vsup)
 let p_vrefp = -v(vrefp)*i(vrp)
 let p_vrefn = -v(vrefn)*i(vrn)
@@ -122,10 +120,10 @@ echo "vrefp $&e_vrefp" >> adc_power.txt
 echo "vrefn $&e_vrefn" >> adc_power.txt
 echo "vcm $&e_vcm" >> adc_power.txt
 
-* controller ports, for the OpenSTA estimate of its power
+* controller ports for OpenSTA
 eprvcd xargot.xctrl.d_clk xargot.xctrl.d_rst_n xargot.xctrl.d_tm_raw xargot.xctrl.d_tm_short xargot.xctrl.d_dec > controller.vcd
 
-* record for the endpoint and least-squares fits
+* record for linearity fits
 set wr_singlescale
 set wr_vecnames
 linearize v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vinp) v(vinn) v(vdd)

@@ -104,7 +104,7 @@ foreach group 512 256 128 64 32 16 8 4 2 1 dummy
   meas tran n_before find v(top_n) at=$&before
   meas tran n_after find v(top_n) at=$&after
   meas tran n_next find v(top_n) at=$&next
-  * MSB and P dummy step up
+  * MSB and P dummy rise
   let sign_p = -1
   let sign_n = -1
   if k = 0

@@ -3,7 +3,7 @@ argot modes: TM_SHORT decisions with TM_RAW from reset, then TM_RAW released
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/controller.spice
 
-* supply and references, each through 50 ohm
+* supplies through 50 ohm
 vsup vdd 0 {vdd}
 vrp vrefp_src 0 {vrefp}
 rrp vrefp_src vrefp 50
@@ -12,21 +12,19 @@ rrn vrefn_src vrefn 50
 vcm vcm_src 0 {vcm}
 rcm vcm_src vcm 50
 
-* clock 12 MHz; reset is released while clk is low, and the synchroniser starts the first frame
-* at the third rising edge, 300 ns, so frame f starts at 0.3 + f us
+* 12 MHz clock; reset released while clk is low, frame f starts at 0.3 + f us
 vclk clk_src 0 pulse(0 {vdd} 50n 100p 100p 41.5667n 83.3333n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 100n 0 100.1n {vdd})
 rrst rst_src rst_n 50
-* TM_SHORT high throughout; TM_RAW high from reset and released in cycle 6 of frame 1, so
-* frame 0 is precharge only, frame 1 shows the raw offset, frame 2 cancels and frame 3 shows
-* the cancelled offset
+* TM_RAW released in cycle 6 of frame 1: frame 0 only precharges, frame 1 shows the raw
+* offset, frame 2 cancels and frame 3 shows the cancelled offset
 vshort short_src 0 {vdd}
 rshort short_src tm_short 50
 vraw raw_src 0 pwl(0 {vdd} 1.8u {vdd} 1.8001u 0)
 rraw raw_src tm_raw 50
 
-* the inputs sit at mid scale; in a short frame the sampling switches stay off
+* inputs at mid scale; sampling switches stay off in short frames
 vinp vinp_src 0 0.6
 rinp vinp_src vinp 50
 vinn vinn_src 0 0.6
@@ -35,17 +33,17 @@ rinn vinn_src vinn 50
 xargot vdd 0 vinp vinn vrefp vrefn vcm clk rst_n tm_raw tm_short
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done raw raw_valid argot
 
-* output load: one digital input and its route each
+* one input and route each
 craw raw 0 5f
 craw_valid raw_valid 0 5f
 
-* the top plates float until the controller's first edge, so the operating point needs a
-* shunt; 1 Tohm draws at most 1.3 pA from any node, far below the junction leakage
+* top plates float until the first controller edge, so the operating point needs a shunt;
+* 1 Tohm draws at most 1.3 pA from any node, far below junction leakage
 .options rshunt=1e12
 
 .save v(clk) v(rst_n) v(tm_raw) v(tm_short) v(raw) v(raw_valid) v(vdd)
 .save v(xargot.bp) v(xargot.bn) v(xargot.pre) v(xargot.cal)
-* through frame 3 and the falling edge of cycle 0 of frame 4, which shows cycle 11's decision
+* runs to the falling edge in cycle 0 of frame 4, which shows cycle 11's decision
 .tran 1n 4.35u 0 5n
 
 .control

@@ -60,8 +60,7 @@ def test_main_prints_figures(tmp_path, capsys):
 
 @pytest.mark.parametrize("offset, offset_mv, code_error", [(0.0, 0.0, 0.80), (-0.5e-3, 0.5, 0.60)])
 def test_main_prints_magnitudes(tmp_path, capsys, offset, offset_mv, code_error):
-    # the endpoint fit reads -0.80 LSB for the ideal quantiser, +0.60 at -0.5 mV;
-    # both figures are printed as magnitudes
+    # endpoint fit: -0.80 LSB ideal, +0.60 at -0.5 mV; printed as magnitudes
     write_record(tmp_path / "adc_record.txt", ideal_codes(offset=offset))
     write_power(tmp_path / "adc_power.txt")
     assert adc_dc.main(str(tmp_path)) == 0
@@ -71,7 +70,7 @@ def test_main_prints_magnitudes(tmp_path, capsys, offset, offset_mv, code_error)
 
 
 def test_analog_power_sums_every_source(tmp_path, capsys):
-    # unequal powers, two of them negative, so each term and its sign counts
+    # unequal powers, two negative, so each sign counts
     write_record(tmp_path / "adc_record.txt", ideal_codes())
     write_power(tmp_path / "adc_power.txt", lines=("vdd -30e-6", "vrefp -8e-6", "vrefn 1e-6", "vcm -2e-6"))
     assert adc_dc.main(str(tmp_path)) == 0
@@ -146,7 +145,7 @@ def test_power_without_a_source_fails(tmp_path):
 
 
 def test_power_adds_the_controller(tmp_path, capsys, monkeypatch):
-    # a fixed estimate stands in for the OpenSTA run, so the sum is known
+    # fixed stand-in for OpenSTA
     def estimate(record):
         assert record == str(tmp_path / "controller.vcd")
         return {"controller_power_uw": 12.5}
@@ -171,12 +170,11 @@ def agreement_of(tmp_path, monkeypatch, changes):
 
 
 def test_agreement_of_the_model_own_codes(tmp_path, monkeypatch):
-    # the record's inputs are VINP - VINN; the model's sides must each take half of it
+    # record inputs are VINP - VINN; each model side takes half
     assert agreement_of(tmp_path, monkeypatch, {}) == 0
 
 
-# the model's codes above the record's at one point and below at another, the larger
-# difference in either direction
+# model off in both directions
 @pytest.mark.parametrize("changes", [{3: -3, 9: 2}, {3: 3, 9: -2}, {3: 2, 9: -3}, {3: -2, 9: 3}])
 def test_agreement_is_the_largest_difference_either_way(tmp_path, monkeypatch, changes):
     assert agreement_of(tmp_path, monkeypatch, changes) == 3

@@ -43,7 +43,6 @@ def figures(tmp_path_factory):
 
 
 def trial_code(code, bit):
-    # the bits above decided as in code, the bit under trial set, the rest clear
     return (code >> (bit + 1) << (bit + 1)) | (1 << bit)
 
 

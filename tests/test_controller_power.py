@@ -11,7 +11,7 @@ DECK = ROOT / 'tests' / 'cases' / 'controller_cosim.sp'
 ROUTED = ROOT / 'build' / 'flow' / 'results' / 'ihp-sg13g2' / 'argot_ctrl' / 'base'
 PERIOD_FS = 83_333_000
 PORTS = ['clk', 'rst_n', 'tm_raw', 'tm_short', 'dec']
-# the controller's row in the architecture's power budget
+# architecture power budget row
 BUDGET_UW = 20.0
 
 
@@ -91,7 +91,7 @@ def test_known_answer(tmp_path):
     assert figures['controller_power_uw'] == pytest.approx(29.0, rel=0.15)
 
 
-# listed in the pending list as controller_power_budget
+# pending list entry controller_power_budget
 @pytest.mark.xfail(strict=True, reason='the routed controller draws 29.0 uW against its 20 uW budget')
 def test_within_budget(tmp_path):
     figures = converted(write_record(tmp_path / 'converting.vcd'))
@@ -158,7 +158,7 @@ def test_clock_only_below_converting(tmp_path):
 
 
 def test_cosim_record(tmp_path):
-    # the record that eprvcd writes in the cosimulation deck
+    # cosimulation deck's eprvcd record
     library = ROOT / 'build' / 'cosim' / 'argot_ctrl_cosim.so'
     assert library.is_file(), 'run make cosim'
     controller = tmp_path / 'controller.spice'

@@ -11,9 +11,8 @@ LIBRARY = Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / 'ihp-sg13g2' / 'libs.re
 CORNERS = ['slow_1p08V_125C', 'fast_1p32V_m40C']
 GATES = ['frame_gate', 'phase_gate', 'upper_gate', 'middle_gate', 'lower_gate', 'raw_gate']
 
-# Before placement the clock gates' delay is the only clock latency. dec is
-# assumed to settle within 30 ns of the falling edge that starts the
-# evaluation.
+# before placement the only clock latency is the clock gates' delay; dec is
+# assumed to settle within 30 ns of the falling edge that starts evaluation
 SCRIPT = '''
 read_liberty {liberty}
 read_verilog {netlist}
@@ -52,7 +51,7 @@ def test_slack(tmp_path, corner):
                    re.findall(r'^(\w+_slack_ns) = (\S+)$', report, re.MULTILINE))
     assert figures['setup_slack_ns'] > 0, report[-3000:]
     assert figures['hold_slack_ns'] > 0, report[-3000:]
-    # each gate's enable is timed for setup and hold, so none is left out
+    # every gate enable timed
     for gate in GATES:
         assert len(re.findall(rf'^{gate}\.gate/GATE .*\(MET\)$', report, re.MULTILINE)) == 2, \
             report[-3000:]

@@ -90,7 +90,7 @@ def test_sign_only_beyond_two_sigma(tmp_path, offset):
 
 
 def test_positive_offset_gives_ones(tmp_path):
-    # a positive offset acts as a positive input and gives more ones
+    # positive offset gives more ones
     code, figures, errors = run(synthetic_record(tmp_path / 'record.txt', 1.0))
     assert code == 0, errors
     assert figures['ones_fraction'] > 0.8
@@ -114,7 +114,7 @@ def test_half_the_offset_reads_half(tmp_path):
 
 @pytest.mark.parametrize('garbage', [0, 1])
 def test_invalid_cycles_do_not_count(tmp_path, garbage):
-    # every other cycle marked invalid and held at garbage: only valid decisions count
+    # invalid cycles hold garbage
     record = synthetic_record(tmp_path / 'record.txt', -1.0, seed=5, frames=720, garbage=garbage)
     lines = record.read_text().splitlines()
     for index in range(2, len(lines), 2):

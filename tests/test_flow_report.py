@@ -40,7 +40,7 @@ def sections(text):
 def test_known_answer(tmp_path):
     code, figures, errors = report(flow_folder(tmp_path))
     assert code == 0, errors
-    # two shorts and one antenna net
+    # two shorts plus antenna net
     assert figures['route_violations'] == 3
     assert figures['drc_violations'] == 2
     assert figures['antenna_net_violations'] == 1
@@ -60,7 +60,7 @@ def test_corners_in_either_order(tmp_path):
 
 
 def test_worst_from_either_corner(tmp_path):
-    # the same paths with the corners' names exchanged
+    # corner names exchanged
     text = (CASES / 'flow_corner_slack.rpt').read_text()
     swapped = text.replace('slow', 'corner_a').replace('fast', 'slow').replace('corner_a', 'fast')
     code, figures, errors = report(flow_folder(tmp_path, slack=swapped))

@@ -38,7 +38,7 @@ def test_offset_at_gain_one_and_a_half(shift):
 
 
 def test_ideal_quantiser_code_error():
-    # the 16 points of the converter's dc bench, read by an ideal quantiser
+    # ideal quantiser at dc points
     codes = quantise(INPUTS)
     assert list(codes) == [code for code, fraction in POINTS]
     assert linearity.endpoint_error_lsb(INPUTS, codes) == pytest.approx(-0.80, abs=0.005)
@@ -105,7 +105,7 @@ def test_missing_or_garbled_points_fail(function, inputs, codes):
         function(inputs, codes)
 
 
-# a converter stuck at one code, at mid scale and at either rail
+# stuck at one code
 @pytest.mark.parametrize("code", [0, 512, 1023])
 @pytest.mark.parametrize("function", [linearity.offset_v, linearity.endpoint_error_lsb])
 def test_flat_codes_fail(function, code):

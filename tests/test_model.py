@@ -44,7 +44,7 @@ def test_comparator_trip_shifts_codes_with_its_sign(offset_lsb, expected):
 @pytest.mark.parametrize("units, inputs_lsb, expected", [
     # two units too many in each MSB: the MSB trips at 0.8 V x 2/1026, about 1 LSB up
     (2, [0.5, 1.5, -11.5], [511, 512, 501]),
-    # two too few: it trips about 1 LSB down
+    # two too few: about 1 LSB down
     (-2, [-0.5, -1.5, 11.5], [512, 509, 524]),
 ])
 def test_msb_weight_error_gives_its_code_error(units, inputs_lsb, expected):

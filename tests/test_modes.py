@@ -7,7 +7,7 @@ PERIOD = 83.3333e-9
 VDD = 1.2
 FIRST_EDGE = 50e-9
 RELEASE = 100e-9
-# the third rising edge after the release starts frame 0
+# frame 0 at third edge
 FRAME_EDGE = 3
 END = 4.35e-6
 
