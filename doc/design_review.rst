@@ -108,8 +108,8 @@ reason for none, and the test or run that covers it. A row whose test belongs to
      - major
      - In a refresh frame the sampling switches are off and every bottom plate sits on a
        reference (VREFN, and the N-side dummy unit on VREFP).
-     - adc_dc bench, whose input ramps at 0.25 V/us a side through reset and the refresh frame;
-       converter_offset row
+     - adc_dc bench, whose input ramps at 0.22 V/us a side (0.275 V in 1.27 us) through reset and
+       the refresh frame; converter_offset row
    * - 12
      - TM_RAW forbade the refresh frames that reset and mode changes demand, so a tester could read
        a cancelled offset as raw.
