@@ -8,4 +8,4 @@ Not investigated further. The operating point of the whole macro is reached only
 
 ## Fix
 
-The converter and modes decks keep the sparse solver and take `set xtrtol=5` alone, with the comparison of the five converter runs in the note on the converter's truncation tolerance. KLU is not used in any deck.
+The converter and modes decks keep the sparse solver. KLU is not used in any deck. The truncation tolerance alone is in the note on the converter's truncation tolerance.

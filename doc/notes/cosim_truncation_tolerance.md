@@ -15,3 +15,7 @@ The bench now sets xtrtol to 3. Five full converter runs on the extracted core (
 | tt, samples 0 to 2 | alike in each run | 37.465 uW at sample 0 | 37.425 uW at sample 0 |
 
 The wall times of the two sets are no measure of the saving, since the machine's load differed: the ss_cold and ff_hot runs with trtol 3 took 29 minutes together, and with trtol 1 45 and 39 minutes beside six other runs. On a 6 us cut of the deck, measured for the design review, trtol 3 used 27 to 30% less CPU.
+
+## Truncation tolerance 5
+
+On a 3.4 us cut of the deck at tt, measured for the design review, xtrtol 5 took 11% fewer iterations than 3 with the same decisions. The five full converter runs were then started with xtrtol 5 (commit 0c7e602 with only that line changed, `signoff sim signoff/argot.toml adc_dc --corner ss_cold,ff_hot --samples 0`). At ss_cold the run stopped at 3.19 us, in the refresh frame: "Timestep too small, timestep = 6.25e-21: trouble with xargot.xwell_p", the n-well junction that stands in for the body well. The other four runs were stopped there, and the bench keeps xtrtol 3.
