@@ -18,4 +18,4 @@ The wall times of the two sets are no measure of the saving, since the machine's
 
 ## Truncation tolerance 5
 
-On a 3.4 us cut of the deck at tt, measured for the design review, xtrtol 5 took 11% fewer iterations than 3 with the same decisions. The five full converter runs were then started with xtrtol 5 (commit 0c7e602 with only that line changed, `signoff sim signoff/argot.toml adc_dc --corner ss_cold,ff_hot --samples 0`). At ss_cold the run stopped at 3.19 us, in the refresh frame: "Timestep too small, timestep = 6.25e-21: trouble with xargot.xwell_p", the n-well junction that stands in for the body well. The other four runs were stopped there, and the bench keeps xtrtol 3.
+On a 3.4 us cut of the deck at tt, measured for the design review, xtrtol 5 took 11% fewer iterations than 3 with the same decisions. The five full converter runs were then started with xtrtol 5 (commit 0c7e602 with only that line changed, `signoff sim signoff/argot.toml adc_dc --corner ss_cold,ff_hot --samples 0`). At ss_cold the run stopped at 3.19 us, inside the second conversion frame: "Timestep too small, timestep = 6.25e-21: trouble with xargot.xwell_p", the n-well junction that stands in for the body well. The other four runs were stopped there, and the bench keeps xtrtol 3.
