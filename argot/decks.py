@@ -64,6 +64,10 @@ def assemble(path, header, netlist):
     return "\n".join([title, f".include {header}", f".include {netlist}", body])
 
 
+def raw_files(folder):
+    return {path: path.stat().st_mtime_ns for path in Path(folder).glob("*.raw")}
+
+
 def run(path, folder, name):
     """Run a bench deck in folder on $SIGNOFF_HEADER and $SIGNOFF_NETLIST; returns its log, raises on any error."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -73,8 +77,15 @@ def run(path, folder, name):
     deck = folder / f"{name}.sp"
     deck.write_text(assemble(ROOT / path, header, netlist))
     log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    before = raw_files(folder)
+    try:
+        with open(log, "w") as handle:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    finally:
+        # callers read the log and tables; a raw file such as the oc deck's 81 MB stress.raw is for its own post script
+        for raw, stamp in raw_files(folder).items():
+            if before.get(raw) != stamp:
+                raw.unlink()
     text = log.read_text(errors="replace")
     errors = [line.strip() for line in text.split("\n") if ERRORS.search(line)]
     if done.returncode != 0 or errors:

@@ -141,9 +141,10 @@ def main(argv):
             raise StressError(f'no subcircuit {model} in cells.spice')
         devices = []
         flatten(cells, model, nodes, argv[1].lower(), devices)
-        peak, device, pair = worst_pair(devices, read_raw(folder / 'stress.raw'))
-        # every node of every timepoint: about 170 MB a run, so it goes once read
+        voltages = read_raw(folder / 'stress.raw')
+        # every node of every timepoint, up to 170 MB a run, so it goes once read
         (folder / 'stress.raw').unlink()
+        peak, device, pair = worst_pair(devices, voltages)
     except (OSError, StressError) as error:
         print(f'stress: {error}', file=sys.stderr)
         return 1

@@ -1,3 +1,6 @@
+import re
+import tomllib
+
 import pytest
 
 from argot import decks
@@ -87,6 +90,21 @@ def test_clean_deck_returns_its_log(tmp_path, monkeypatch):
     assert decks.figures(text, ["half_v"], "divider") == {"half_v": pytest.approx(0.6)}
 
 
+def test_raw_file_of_a_run_is_removed(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(".param vdd=1.2\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    (tmp_path / "earlier.raw").write_text("kept\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    bench = tmp_path / "bench.sp"
+    bench.write_text("divider\nv1 a 0 {vdd}\nr1 a b 1k\nr2 b 0 1k\n.control\nsave all\nop\nwrite stress.raw\n"
+                     "let half_v = v(b)\nprint half_v\n.endc\n")
+    text = decks.run(bench, tmp_path, "bench")
+    assert "half_v" in text
+    assert not (tmp_path / "stress.raw").exists()
+    assert (tmp_path / "earlier.raw").read_text() == "kept\n"
+
+
 def test_command_runs_in_signoff_dir(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert decks.command("bench", lambda folder: 0 if folder == str(tmp_path) else 2) == 0
@@ -100,3 +118,14 @@ def test_command_error_ends_with_status_one(tmp_path, monkeypatch, capsys):
 
     assert decks.command("adc_dc", bench) == 1
     assert capsys.readouterr().err == "adc_dc: adc_dc.log: timestep too small\n"
+
+
+def test_only_stress_decks_save_every_node():
+    config = tomllib.loads((decks.ROOT / "signoff" / "argot.toml").read_text())
+    stress = {bench["deck"] for bench in config["bench"] if "argot.stress" in bench.get("post", "")}
+    assert stress == {"benches/oc.sp", "benches/hold.sp"}
+    for deck in sorted((decks.ROOT / "benches").glob("*.sp")):
+        name = f"benches/{deck.name}"
+        text = decks.project_text(deck, set())
+        saves_all = bool(re.search(r"(?im)^\s*\.?save\s+all\b", text))
+        assert saves_all == (name in stress), name

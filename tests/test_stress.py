@@ -92,6 +92,7 @@ def test_missing_node_fails(folder):
     assert result.returncode == 1
     assert 'xdut.mid' in result.stderr
     assert 'stress_v' not in result.stdout
+    assert not (folder / 'stress.raw').exists()
 
 
 def test_missing_raw_fails(folder):
