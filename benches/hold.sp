@@ -70,8 +70,9 @@ bsearch 0 trial i='v(update)*(v(dec) > 0.5*vdd ? -1 : 1)/10n
 .control
 * every node, for the stress figure of argot.stress
 save all
-* long steps through the quiet hold; the edges are breakpoints of the sources
-tran 0.1n $&stop 0 20n
+* steps of up to 1 us through the quiet hold, where a limit of 20 ns took 10000 steps; the edges
+* are breakpoints of the sources, and between them the truncation error sets the step
+tran 0.1n $&stop 0 1u
 write stress.raw
 meas tran trip_first find v(trial) at=first
 meas tran trip_second find v(trial) at=second
