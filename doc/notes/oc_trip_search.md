@@ -4,7 +4,7 @@ The oc bench reads the residual offset as the trip point that a search of the di
 
 | Search | First step | Step ratio per cycle | Decisions | Cycles run | Last step | Reach |
 |---|---|---|---|---|---|---|
-| Before | 2.8 mV | 1/1.41 (halved every second cycle) | 24 | 39 | 0.98 uV | 9.7 mV |
+| Before | 2.8 mV | 1/1.41 (halved every second cycle) | 24 | 39 | 0.97 uV | 9.7 mV |
 | Now | 1 mV | 1/1.6 | 17 | 31 | 0.54 uV | 2.7 mV |
 
 A trip point beyond the reach pins the search at its end, which reads a residual well above the 1 mV limit. The noise row ran the whole oc deck; it now runs the noise deck, the same circuit with only the noise estimate, and the oc deck keeps the estimate for its frozen noise. The model's copy of the oc deck saves only the nodes it reads; only the oc and hold decks, whose stress figure reads every node, save every node.
