@@ -1,12 +1,8 @@
 .options sparse
 
 .param tclk=83.333n edge=0.1n
-* the search starts at 1 mV after two warm-up decisions and divides its step by 1.6 each cycle: the
-* later steps add up to more than a step, so one wrong decision can be undone; 17 steps span 2.7 mV
-* and end at 0.5 uV, and a search pinned at its end reads a residual well above the 1 mV limit
-.param step=1m ratio=1.6 decisions=17 search='15*tclk'
-* the run stops once the last update is done
-.param finish='(14+decisions)*tclk+15n'
+* the search starts at 4 mV after two warm-up decisions and halves its step every second cycle, so one wrong decision can be undone
+.param step=4m search='14*tclk'
 * inject is a differential input held through the run; window > 0 fires one evaluation with the
 * latch open; hold > 0 holds the first-stage outputs at level for .noise
 .param inject=0 window=0 hold=0 level=0.3 ghold=1m
@@ -55,12 +51,12 @@ xwell_n bn vss ddnwpsub w=7.64u l=3.78u
 * controller input buffer
 xload decn dec vdd vss driver
 
-* search of the trip point, updated 2 ns after each decision
+* binary search of the trip point, updated 2 ns after each decision
 ctrial trial 0 1
 * a dc path for the operating points of the noise runs
 rtrial trial 0 1e12
-vupdate update 0 pulse(0 1 'search+2n' {edge} {edge} 10n {tclk} {decisions})
-bsearch 0 trial i='v(update)*(v(dec) > 0.5*vdd ? -1 : 1)*step*pow(ratio, -(time-search)/tclk)/10n'
+vupdate update 0 pulse(0 1 '15*tclk+2n' {edge} {edge} 10n {tclk} 24)
+bsearch 0 trial i='v(update)*(v(dec) > 0.5*vdd ? -1 : 1)*step*pow(2, -(time-search)/(2*tclk))/10n'
 .ic v(trial)=0
 
 * noiseless hold of the first-stage outputs, reaching the nodes by their hierarchical names
@@ -71,7 +67,7 @@ bhold_n xcore.xcomparator.xn 0 i='hold > 0 ? ghold*(v(xcore.xcomparator.xn) - le
 * cuts the first-stage tail, so the latch is held clear
 bhold_run xcore.xcomparator.run 0 i='hold > 0 ? ghold*(v(xcore.xcomparator.run) - vdd) : 0'
 
-.csparam half='vdd/2' stop=finish end='finish-1n' frame='12*tclk' gain_stop='7*tclk'
+.csparam half='vdd/2' stop='39*tclk' end='39*tclk-1n' frame='12*tclk' gain_stop='7*tclk'
 .csparam start='0.5*tclk' one='tclk' probe_v=probe gain_v=gain_input
 * pump current of each cancellation cycle, as a share of the full current
 .csparam pump1=1 pump2=1 pump3=1 pump4='1/2' pump5='1/3' pump6='1/4'
