@@ -1,3 +1,4 @@
+import hashlib
 import os
 import re
 import subprocess
@@ -7,6 +8,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+# logs of block decks, kept for the rest of the build: the model and converter benches run the same
+# block decks at the same corner and sample
+KEPT = ROOT / "build" / "deck_logs"
 ERRORS = re.compile(r"^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"unable to open|undefined parameter|no such command|too (few|many) parameters for subcircuit|"
                     r"is not a valid .* line|failed!|warning from checkvalid|ic on non-existent node", re.I | re.M)
@@ -68,15 +72,33 @@ def raw_files(folder):
     return {path: path.stat().st_mtime_ns for path in Path(folder).glob("*.raw")}
 
 
-def run(path, folder, name):
-    """Run a bench deck in folder on $SIGNOFF_HEADER and $SIGNOFF_NETLIST; returns its log, raises on any error."""
+def deck_key(text, header, netlist):
+    """A digest of what a deck simulates: its lines, the header's and the cells', comments left out."""
+    digest = hashlib.sha256()
+    includes = {f".include {header}", f".include {netlist}"}
+    for part in ([line for line in text.split("\n") if line not in includes],
+                 Path(header).read_text().split("\n"), Path(netlist).read_text().split("\n")):
+        digest.update("\n".join(line for line in part if not line.lstrip().startswith("*")).encode())
+        digest.update(b"\0")
+    return digest.hexdigest()
+
+
+def run(path, folder, name, reuse=False):
+    """Run a bench deck in folder on $SIGNOFF_HEADER and $SIGNOFF_NETLIST; returns its log, raises on any error.
+    With reuse, the log of an identical deck that passed earlier in this build stands for the run."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise DeckError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the run's models and cells")
     folder = Path(folder)
     deck = folder / f"{name}.sp"
-    deck.write_text(assemble(ROOT / path, header, netlist))
+    text = assemble(ROOT / path, header, netlist)
+    deck.write_text(text)
     log = folder / f"{name}.log"
+    kept = KEPT / (deck_key(text, header, netlist) + ".log") if reuse else None
+    if kept and kept.is_file():
+        print("%s: the log of an identical deck run earlier in this build, %s" % (name, kept))
+        log.write_text(kept.read_text())
+        return kept.read_text()
     before = raw_files(folder)
     try:
         with open(log, "w") as handle:
@@ -90,6 +112,11 @@ def run(path, folder, name):
     errors = [line.strip() for line in text.split("\n") if ERRORS.search(line)]
     if done.returncode != 0 or errors:
         raise DeckError("%s: ngspice %s; see %s" % (path, errors[0] if errors else "exit code %d" % done.returncode, log))
+    if kept:
+        KEPT.mkdir(parents=True, exist_ok=True)
+        partial = kept.with_suffix(".%d" % os.getpid())
+        partial.write_text(text)
+        partial.replace(kept)
     return text
 
 

@@ -187,8 +187,8 @@ def from_decks(oc_text, cdac_text, vrefp, vrefn, vcm, temp_c):
 
 def blocks(folder):
     """Run the model's block decks at this corner and sample, and read the converter from them."""
-    oc_text = decks.run("benches/oc_model.sp", folder, "model_oc")
-    cdac_text = decks.run("benches/cdac_weights.sp", folder, "model_cdac")
+    oc_text = decks.run("benches/oc_model.sp", folder, "model_oc", reuse=True)
+    cdac_text = decks.run("benches/cdac_weights.sp", folder, "model_cdac", reuse=True)
     corner = {name: float(os.environ["SIGNOFF_" + name.upper()]) for name in ("vrefp", "vrefn", "vcm", "temp")}
     return from_decks(oc_text, cdac_text, corner["vrefp"], corner["vrefn"], corner["vcm"], corner["temp"])
 

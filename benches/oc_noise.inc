@@ -6,10 +6,11 @@
 * precharged to VDD, not at the cancelled body voltages.
 .control
 * integration window and first-stage gain from one evaluation with each probe sign
+* a 0.5 ns step limit, since ngspice would hold the step to the 0.05 ns print step
 alterparam inject=$&probe_v
 alterparam window=1
 reset
-tran 0.05n $&one
+tran 0.05n $&one 0 0.5n
 meas tran tp_pos when v(xcore.outp)=half fall=1
 meas tran tn_pos when v(xcore.outn)=half fall=1
 let fall_pos = min(tp_pos, tn_pos)
@@ -27,7 +28,7 @@ let common = (xp_fall_pos + xn_fall_pos)/2
 set trip_level_pos = $&common
 alterparam inject=-$&probe_v
 reset
-tran 0.05n $&one
+tran 0.05n $&one 0 0.5n
 meas tran tp_neg when v(xcore.outp)=half fall=1
 meas tran tn_neg when v(xcore.outn)=half fall=1
 let fall_neg = min(tp_neg, tn_neg)

@@ -35,9 +35,10 @@ set residual = $&residual_mv
 set first_delay = $&dt1_ps
 
 * loop gain about the settled delay: the sample's own offset cancels between the two signs
+* steps of up to 2 ns move the loop gain by at most 1.2% and the frozen noise's total by 1 uV
 alterparam inject=$&gain_v
 reset
-tran 0.1n $&gain_stop 0 0.5n
+tran 0.1n $&gain_stop 0 2n
 meas tran tp1_pos when v(xcore.outp)=half fall=1
 meas tran tn1_pos when v(xcore.outn)=half fall=1
 meas tran tp2_pos when v(xcore.outp)=half fall=2
@@ -48,7 +49,7 @@ set step1_pos = $&step1
 set step2_pos = $&step2
 alterparam inject=-$&gain_v
 reset
-tran 0.1n $&gain_stop 0 0.5n
+tran 0.1n $&gain_stop 0 2n
 meas tran tp1_neg when v(xcore.outp)=half fall=1
 meas tran tn1_neg when v(xcore.outn)=half fall=1
 meas tran tp2_neg when v(xcore.outp)=half fall=2

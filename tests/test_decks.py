@@ -105,6 +105,54 @@ def test_raw_file_of_a_run_is_removed(tmp_path, monkeypatch):
     assert (tmp_path / "earlier.raw").read_text() == "kept\n"
 
 
+DIVIDER = "divider\nv1 a 0 {vdd}\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nlet half_v = v(b)\nprint half_v\n.endc\n"
+
+
+def divider_run(tmp_path, monkeypatch, folder, cells="* cells of one bench\n"):
+    (tmp_path / "header.spice").write_text("* tt\n.param vdd=1.2\n")
+    folder.mkdir(exist_ok=True)
+    (folder / "cells.spice").write_text(cells)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+    monkeypatch.setattr(decks, "KEPT", tmp_path / "kept")
+    bench = tmp_path / "bench.sp"
+    bench.write_text(DIVIDER)
+    return decks.run(bench, folder, "bench", reuse=True)
+
+
+def test_identical_deck_reuses_the_kept_log(tmp_path, monkeypatch):
+    first = divider_run(tmp_path, monkeypatch, tmp_path / "model")
+
+    def no_simulator(*args, **kwargs):
+        raise AssertionError("ngspice ran for a deck whose log is kept")
+
+    monkeypatch.setattr(decks.subprocess, "run", no_simulator)
+    # the cells' comment names the bench; it does not change the simulation
+    second = divider_run(tmp_path, monkeypatch, tmp_path / "adc_dc", cells="* cells of another bench\n")
+    assert second == first
+    assert (tmp_path / "adc_dc" / "bench.log").read_text() == first
+
+
+def test_changed_cells_run_again(tmp_path, monkeypatch):
+    divider_run(tmp_path, monkeypatch, tmp_path / "model")
+    text = divider_run(tmp_path, monkeypatch, tmp_path / "adc_dc", cells="* other\nr9 a 0 1k\n")
+    assert decks.figures(text, ["half_v"], "divider") == {"half_v": pytest.approx(0.6)}
+    assert len(list((tmp_path / "kept").glob("*.log"))) == 2
+
+
+def test_failed_deck_keeps_no_log(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(".param vdd=1.2\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setattr(decks, "KEPT", tmp_path / "kept")
+    bench = tmp_path / "bench.sp"
+    bench.write_text("broken\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(b)\n.endc\n")
+    with pytest.raises(decks.DeckError):
+        decks.run(bench, tmp_path, "bench", reuse=True)
+    assert not list((tmp_path / "kept").glob("*"))
+
+
 def test_command_runs_in_signoff_dir(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert decks.command("bench", lambda folder: 0 if folder == str(tmp_path) else 2) == 0

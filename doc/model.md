@@ -1,6 +1,6 @@
 # Model of errors and noise
 
-The model (argot/model.py) converts with conventional switching of the two binary-weighted arrays, bit by bit, from charge conservation on each top plate, and adds the comparator's static residual, its noise at each decision, the noise frozen into the bodies at each refresh, and kT/C. Every parameter comes from two block decks run at the same corner and mismatch sample as the model: the core's cancellation and noise deck (benches/oc_model.sp: the oc row's circuit, search and noise runs, saving only the nodes it reads) and the cdac weights deck (benches/cdac_weights.sp). The model bench runs both decks and then the model on a -1 dBFS sine; the adc_dc bench runs both decks after the converter deck and converts the same 16 DC inputs with the noise left out.
+The model (argot/model.py) converts with conventional switching of the two binary-weighted arrays, bit by bit, from charge conservation on each top plate, and adds the comparator's static residual, its noise at each decision, the noise frozen into the bodies at each refresh, and kT/C. Every parameter comes from two block decks run at the same corner and mismatch sample as the model: the core's cancellation and noise deck (benches/oc_model.sp: the oc row's circuit, search and noise runs, saving only the nodes it reads) and the cdac weights deck (benches/cdac_weights.sp). The model bench runs both decks and then the model on a -1 dBFS sine; the adc_dc bench runs both decks after the converter deck and converts the same 16 DC inputs with the noise left out. Both benches take the same cells, so at a corner and sample that both run the decks are identical; the second to reach them reads the first one's logs, kept in build/deck_logs under a digest of the deck, its header and its cells, and runs no ngspice.
 
 ## Equations
 

@@ -1,17 +1,17 @@
 # Trip-point search of the oc bench
 
-The oc bench reads the residual offset as the trip point that a search of the differential input finds after the six cancellation cycles. After two warm-up decisions, a B-source moves the trial input 2 ns after each decision, towards the trip point, by a step that shrinks with time; the residual is the trial input when the last step is done. The search is redundant: the later steps add up to more than the current one, so one wrong decision can be undone. The hold bench keeps the old search (note "Steps of the hold deck").
+The oc bench reads the residual offset as the trip point that a search of the differential input finds after the six cancellation cycles. After two warm-up decisions, a B-source moves the trial input 2 ns after each decision, towards the trip point, by a step that shrinks with time; the residual is the trial input when the last step is done. The search is redundant: the later steps add up to more than the current one, so one wrong decision can be undone. A shorter search was tried to cut the oc bench's CPU and is not adopted: it moved the residual by more than the comparison's 2 uV tolerance in 14 of 30 samples. The oc and hold benches keep the search of 24 decisions.
 
 | Search | First step | Step ratio per cycle | Decisions | Cycles run | Last step | Reach |
 |---|---|---|---|---|---|---|
 | Before | 2.8 mV | 1/1.41 (halved every second cycle) | 24 | 39 | 0.97 uV | 9.7 mV |
-| Now | 1 mV | 1/1.6 | 17 | 31 | 0.54 uV | 2.7 mV |
+| Tried | 1 mV | 1/1.6 | 17 | 31 | 0.54 uV | 2.7 mV |
 
 A trip point beyond the reach pins the search at its end, which reads a residual well above the 1 mV limit. The noise row ran the whole oc deck; it now runs the noise deck, the same circuit with only the noise estimate, and the oc deck keeps the estimate for its frozen noise. The model's copy of the oc deck saves only the nodes it reads; only the oc and hold decks, whose stress figure reads every node, save every node.
 
 ## Comparison
 
-Each run is of the extracted core with mismatch, before (commit 0c7e602) and with this search. The figures are as the runs print them (residual_mv and residual_total_mv); the loop gain and the noise of each sample are the same in both, so the difference is the same for both figures.
+Each run is of the extracted core with mismatch, before (commit 0c7e602) and with the tried search (commit faa5327). The figures are as the runs print them (residual_mv and residual_total_mv); the loop gain and the noise of each sample are the same in both, so the difference is the same for both figures.
 
 | Corner | Sample | residual_mv, old | new | residual_total_mv, old | new | Difference (uV) |
 |---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ The noise row's deck gives noise_mv = 0.238255 mV at tt without mismatch, the sa
 
 ## Runs
 
-The old runs are of a worktree of commit 0c7e602 after `make all`, the new ones of this commit; the tt samples come from runs of the oc row's own samples at tt, stopped after the first sixteen had finished.
+The old runs are of a worktree of commit 0c7e602 after `make all`, the new ones of commit faa5327; the tt samples come from runs of the oc row's own samples at tt, stopped after the first sixteen had finished.
 
     signoff sim signoff/argot.toml oc --corner tt --out build/cpu_runs/oc_new_tt
     signoff sim signoff/argot.toml oc --corner ss_cold --samples 10 -j 1 --out build/cpu_runs/oc_new_ss_cold_s10
