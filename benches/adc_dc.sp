@@ -101,9 +101,9 @@ cdone done 0 5f
 .tran 1n 17.45u 0 5n
 
 .control
-* the d_cosim device drops trtol to 1 for the whole circuit; trtol 7 stops at about 5 us with
-* timestep too small, while 3 gave the same 16 codes and power within 0.11% in five full runs
-set xtrtol=3
+* the d_cosim device drops trtol to 1 for the whole circuit; 4 gave the same 16 codes and power
+* within 0.1% as 3 and 1 in five full runs, while 5 and 7 stopped with timestep too small
+set xtrtol=4
 run
 
 * power over 16 conversions

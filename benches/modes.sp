@@ -48,7 +48,7 @@ craw_valid raw_valid 0 5f
 
 .control
 * the d_cosim device drops trtol to 1 for the whole circuit; as in the converter bench
-set xtrtol=3
+set xtrtol=4
 run
 set wr_singlescale
 set wr_vecnames

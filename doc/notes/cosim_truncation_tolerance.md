@@ -18,4 +18,18 @@ The wall times of the two sets are no measure of the saving, since the machine's
 
 ## Truncation tolerance 5
 
-On a 3.4 us cut of the deck at tt, measured for the design review, xtrtol 5 took 11% fewer iterations than 3 with the same decisions. The five full converter runs were then started with xtrtol 5 (commit 0c7e602 with only that line changed, `signoff sim signoff/argot.toml adc_dc --corner ss_cold,ff_hot --samples 0`). At ss_cold the run stopped at 3.19 us, inside the second conversion frame: "Timestep too small, timestep = 6.25e-21: trouble with xargot.xwell_p", the n-well junction that stands in for the body well. The other four runs were stopped there, and the bench keeps xtrtol 3.
+On a 3.4 us cut of the deck at tt, measured for the design review, xtrtol 5 took 11% fewer iterations than 3 with the same decisions. The five full converter runs were then started with xtrtol 5 (commit 0c7e602 with only that line changed, `signoff sim signoff/argot.toml adc_dc --corner ss_cold,ff_hot --samples 0`). At ss_cold the run stopped at 3.19 us, inside the second conversion frame: "Timestep too small, timestep = 6.25e-21: trouble with xargot.xwell_p", the n-well junction that stands in for the body well. The other four runs were stopped there.
+
+## Truncation tolerance 4
+
+The five runs were then made with xtrtol 4 and, for the comparison, with 3, on the extracted core at commit 0c7e602 with only that line changed and `rusage all` after the run: `signoff sim signoff/argot.toml adc_dc --corner tt -j 3` (no mismatch and samples 1 and 2) and `--corner ss_cold,ff_hot --samples 0 -j 2`, all ten runs at once on the eight cores. Each pair gave the same 16 codes, the same code error and model agreement, and analog power within 0.07%. The bench now sets xtrtol 4, and the modes bench with it.
+
+| Run | Codes, both tolerances | Analog power, 3 and 4 | Iterations, 3 and 4 |
+|---|---|---|---|
+| tt | 40 103 166 229 292 355 418 481 543 606 669 732 795 858 921 984 | 19.500 and 19.487 uW | 316804 and 298244 |
+| tt, sample 1 | 40 103 167 229 292 355 418 481 543 607 669 732 795 858 921 984 | 19.460 and 19.446 uW | 325003 and 303863 |
+| tt, sample 2 | 40 103 166 229 292 355 418 481 543 607 669 732 795 858 921 984 | 19.489 and 19.477 uW | 320612 and 301884 |
+| ss_cold | 40 103 166 229 292 355 418 481 543 606 669 732 795 858 921 984 | 17.207 and 17.196 uW | 346120 and 319382 |
+| ff_hot | 41 103 167 229 292 355 418 481 543 606 669 732 795 858 920 983 | 28.875 and 28.860 uW | 305531 and 280233 |
+
+The iterations fell by 6 to 8%. The CPU of the three tt runs was 85.3 and 80.8 core-minutes with 3 and 4, and of the two corner runs 58.3 and 53.6, each command's user time with the model's block decks after the converter; the machine was loaded by all ten runs, so a run took 27 to 29 minutes of CPU instead of about 25 on an idle core.
