@@ -254,8 +254,9 @@ reason for none, and the test or run that covers it. A row whose test belongs to
      - Cut within the plan's CPU section: the planted cdac fault reruns one model run at tt; the
        noise row runs its own deck; the oc deck's probe and loop-gain runs and the quiet hold take
        longer steps, each after a recorded comparison; the model's block decks reuse an identical
-       deck's log; raw files are deleted once read. Not adopted: a shorter trip search (over 2 uV
-       in 14 of 30 samples) and xtrtol 5 (the converter stopped at ss_cold). Whether one CI run
+       deck's log; raw files are deleted once read; the converter and modes decks step with xtrtol
+       4 after five converter runs gave the same codes. Not adopted: a shorter trip search (over
+       2 uV in 14 of 30 samples) and xtrtol 5 (the converter stopped at ss_cold). Whether one CI run
        is within 240 core-minutes is in the README's CPU table.
      - CPU table of the README, from the clean-clone CI run it names
    * - 28
