@@ -13,4 +13,5 @@ save v(xcore.outp) v(xcore.outn) v(trial) v(bp) v(bn)
 delete all
 .endc
 .include $ROOT/benches/oc_noise.inc
+.include $ROOT/benches/oc_frozen.inc
 .end

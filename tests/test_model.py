@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -196,3 +198,9 @@ def test_each_side_takes_its_own_ktc(ctop_p_ff, ctop_n_ff, ktc_p_uv, ktc_n_uv):
     assert 1e6 * converter.ktc_p_v == pytest.approx(ktc_p_uv, rel=1e-3)
     assert 1e6 * converter.ktc_n_v == pytest.approx(ktc_n_uv, rel=1e-3)
     assert parameters["ktc_uv"] == pytest.approx(np.hypot(64.36, 32.18) / 0.98, rel=1e-3)
+
+
+def test_model_oc_deck_prints_every_figure_the_model_reads():
+    text = decks.project_text(decks.ROOT / "benches" / "oc_model.sp", set())
+    printed = {name for line in re.findall(r"(?im)^\s*print\s+(.*)$", text) for name in line.split()}
+    assert set(model.OC_FIGURES) <= printed, sorted(set(model.OC_FIGURES) - printed)
