@@ -9,3 +9,7 @@ Not investigated further. The operating point of the whole macro is reached only
 ## Fix
 
 The converter and modes decks keep the sparse solver. KLU is not used in any deck. The truncation tolerance alone is in the note on the converter's truncation tolerance.
+
+## The oc deck
+
+The oc deck runs .noise, which KLU does not support, so KLU could serve only its transients. One run of the deck with the probe and loop-gain steps of the note on the oc deck's steps (tt, mismatch sample 1, commit 0c7e602, ngspice on a copy of signoff's generated deck) took 51.2 s of CPU with KLU and 50.4 s with the sparse solver, and KLU moved the residual from 37.45 to 35.33 uV. It is not used there either.
