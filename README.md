@@ -31,12 +31,12 @@ one bit per 12 MHz clock cycle.
 
 ## Results
 
-`signoff run signoff/argot.toml` ends in SIGNOFF PASS, and `signoff run signoff/core.toml` signs off
-the drawn core: zero DRC errors in the kit's KLayout deck, LVS matched, capacitance extracted, its
-loop-gain row met and both planted faults caught. The figures below come from the run of `.ci/run`
-on a clean clone of commit 7138d96 with an empty HOME on 2026-12-25, which took 1 hour 56 minutes on
-eight cores, 1 hour 48 minutes of it the project configuration's sign-off; the CI aim of 30 minutes
-stands on the pending list. Core rows simulate the extracted core; converter rows the schematics of
+`signoff run signoff/argot.toml` ends in SIGNOFF OPEN: every row is met but the hold row, whose
+six mismatch samples stand on the pending list with the other open items. `signoff run
+signoff/core.toml` signs off the drawn core: zero DRC errors in the kit's KLayout deck, LVS matched,
+capacitance extracted, its loop-gain row met and both planted faults caught. The figures below come
+from the run of `.ci/run` on a clean clone of commit 1083dea with an empty HOME on 2026-12-25, whose
+CPU is in the section below. Core rows simulate the extracted core; converter rows the schematics of
 the sampling switches and the cdac around it; SNDR the model, with its parameters from the extracted
 core's and the cdac's decks. A row judged with mismatch gives its worst sample. The datasheet gives
 every figure of that run with its source, and the power's shares.
@@ -45,11 +45,11 @@ every figure of that run with its source, and the power's shares.
 |---|---|---|---|---|
 | DC code error, endpoint fit, 16 points | at most 2 LSB | 0.80 LSB | 0.80 LSB | 1.27 LSB |
 | converter offset, least-squares line, 2 samples | at most 1 mV | 0.20 mV | | |
-| model against converter codes | at most 1 LSB | 1 LSB | 0 LSB | 1 LSB |
+| model against converter codes | at most 1 LSB | 0 LSB | 0 LSB | 1 LSB |
 | residual offset plus 3 sigma of frozen noise, 30 samples | at most 1 mV | 0.68 mV | 0.64 mV | 0.89 mV |
 | the same, stretch | at most 0.3 mV | missed | missed | missed |
 | loop gain | 0.4 to 1.6 | 0.96 | 1.18 | 0.83 |
-| hold drift over 200 us | at most 0.4 mV at ff_hot | | | 0.18 mV |
+| hold drift over 200 us, 6 samples | at most 0.4 mV at ff_hot | | | 0.64 mV, missed |
 | comparator noise, .noise estimate | at most 0.5 mV | 0.24 mV | 0.18 mV | 0.29 mV |
 | SNDR, -1 dBFS, model, 4 samples | at least 55 dB; stretch 58 dB | 59.5 dB | 59.8 dB | 59.1 dB |
 | power at 1 MS/s, routed controller included | at most 90 uW at tt | 47.8 uW | | |
@@ -58,15 +58,63 @@ every figure of that run with its source, and the power's shares.
 | controller testbench mismatches; unknown outputs after reset (RTL) | 0; 0 | 0; 0 | | |
 | routed controller: violations; setup and hold slack | 0; at least 0 | 0; 7.63 ns and 0.106 ns | | |
 
-Both planted faults of the project's configuration are caught: cdac_bits_crossed by the sndr row and
-mode_no_refresh by the logic bench. The pending list (signoff/pending) holds the stretch row, the
-static residual and the body range against the plan's targets, and the controller's power against
-its budget, each with its best figure and three recorded attempts, and the CI run time. It also
-holds the sampling switches' body pairs: outside CI, the converter deck at ff_hot with every node
-read put the bootstrapped gate line 2.10 V above the VSS bodies of the VIN switches and the sample
-switch's cascode, against the kit's 1.6 V; the fix, bodies that follow the input, is simulated on a
-copy of the dac bench and not yet in the schematics. `make test` ran 250 tests with one expected
-failure, the controller's power budget.
+Both planted faults of the project's configuration are caught: cdac_bits_crossed by the
+sndr_typical row, one model run at tt without mismatch, and mode_no_refresh by the logic bench. The
+pending list (signoff/pending) holds the hold row, whose fourth sample drifts 0.64 mV (0.18 mV
+without mismatch), until guarded precharge switches are built; the stretch row, the static residual
+and the body range against the plan's targets, and the controller's power against its budget, each
+with its best figure and three recorded attempts; the CI run time and CPU; and the modes post's
+residual bound, still typed in. It also holds the sampling switches' body pairs: outside CI, the
+converter deck at ff_hot with every node read put the bootstrapped gate line 2.10 V above the VSS
+bodies of the VIN switches and the sample switch's cascode, against the kit's 1.6 V; the fix, bodies
+that follow the input, is simulated on a copy of the dac bench and not yet in the schematics. `make
+test` ran 317 tests with one expected failure, the controller's power budget.
+
+### CPU of one CI run
+
+The plan budgets one CI run at 240 core-minutes (architecture, section CPU budget of CI). The run
+of the section above took 272 core-minutes and 41 minutes of wall time on this machine's eight
+cores with nothing else running, so the budget is missed (pending: ci_run_time). The tables are the
+output of `python3 -m argot.ci_cpu` on that run's log and its two sign-off folders, pasted here. A
+job's CPU is the user and system time that bash's `time` gave it in .ci/run, its children included.
+A bench's figure is the wall time of each run folder from its first file to its last; each run had
+a core to itself, and the runs of the project configuration's sign-off add up to its job's CPU
+within 1%.
+
+| Job | CPU, core-minutes | Wall, minutes |
+|---|---|---|
+| build | 0.2 | 0.2 |
+| flow | 2.9 | 2.6 |
+| kit_rules | 0.0 | 0.0 |
+| signoff run signoff/argot.toml | 266.1 | 36.6 |
+| signoff run signoff/core.toml | 2.1 | 0.7 |
+| tests | 0.7 | 0.5 |
+| total | 272.1 | 40.7 |
+
+| Bench of signoff/argot.toml | Runs | Wall a run, s | Run-minutes |
+|---|---|---|---|
+| adc_dc: converter, then the model's block decks | 5 | 1334 to 1528 | 119.9 |
+| oc | 93 | 61 to 75 | 101.6 |
+| hold | 9 | 108 to 128 | 17.4 |
+| model | 13 | 0 to 116 | 17.3 |
+| modes | 2 | 214 to 227 | 7.3 |
+| model, planted fault cdac_bits_crossed | 1 | 95 | 1.6 |
+| loopgain | 3 | 17 to 21 | 0.9 |
+| noise | 3 | 6 to 8 | 0.3 |
+| logic, flow and the planted fault mode_no_refresh | 3 | 0 | 0.0 |
+| total | 132 | | 266.4 |
+
+The core's sign-off ran six loopgain runs of 17 to 18 s, three of them for the planted fault
+detector_swapped. Against the design review's 310 core-minutes on idle cores at commit 0c7e602, with
+three hold runs, this run keeps every row, corner and sample count and adds six hold samples. The
+cuts, each after a recorded comparison in doc/notes: the planted cdac fault reruns one model run
+instead of twelve; the noise row runs the noise estimate alone; the oc deck's probe and loop-gain
+runs and the quiet hold take longer steps; the converter and modes decks step with xtrtol 4; at tt
+without mismatch and in samples 1 and 2, where the model and adc_dc benches run the same block
+decks, the model bench read the logs that the adc_dc runs had left.
+A shorter trip search, xtrtol 5 and KLU were tried and not adopted. The converter (44% of the run)
+and the oc trip search (about 80% of each oc run) are what remain, and neither can step longer
+without moving its figure.
 
 ### Crossings
 

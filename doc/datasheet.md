@@ -58,19 +58,20 @@ Sign-off runs three corners: tt (1.2 V, 27 C), ss_cold (ss transistors, 1.08 V, 
 
 ## Electrical characteristics
 
-Every figure comes from `signoff run signoff/argot.toml` in the clean-clone CI run of commit 7138d96 on 2026-12-25. A figure with mismatch is the worst of the run's fixed-seed samples: 30 a corner for the core's offset, 4 for SNDR, 2 for the converter offset and the test modes. The source says what was simulated: the extracted core; the converter, which is the schematics of the sampling switches and the cdac around the extracted core, with the controller in d_cosim; the model, whose parameters come from the extracted core's cancellation deck and the cdac's schematic deck at the same corner and sample; the RTL; or the routed controller.
+Every figure comes from `signoff run signoff/argot.toml` in the clean-clone CI run of commit 1083dea on 2026-12-25. A figure with mismatch is the worst of the run's fixed-seed samples: 30 a corner for the core's offset, 6 at ff_hot for the hold, 4 for SNDR, 2 for the converter offset and the test modes. The source says what was simulated: the extracted core; the converter, which is the schematics of the sampling switches and the cdac around the extracted core, with the controller in d_cosim; the model, whose parameters come from the extracted core's cancellation deck and the cdac's schematic deck at the same corner and sample; the RTL; or the routed controller.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | DC code error, endpoint fit, 16 points | at most 2 LSB | 0.80 LSB | 0.80 LSB | 1.27 LSB | converter |
 | offset, least-squares line through the 16 points | at most 1 mV | 0.20 mV | | | converter, 2 samples |
-| largest code difference of model and converter at the 16 points | at most 1 LSB | 1 LSB | 0 LSB | 1 LSB | converter and model, same bench |
+| largest code difference of model and converter at the 16 points | at most 1 LSB | 0 LSB | 0 LSB | 1 LSB | converter and model, same bench |
 | residual offset plus 3 sigma of frozen noise | at most 1 mV; stretch 0.3 mV | 0.68 mV | 0.64 mV | 0.89 mV | extracted core, 30 samples |
 | static residual, rms and worst | plan 0.2 mV and 0.45 mV | 0.16 and 0.32 mV | 0.14 and 0.35 mV | 0.21 and 0.49 mV | extracted core, 30 samples |
 | frozen-noise sigma | | 0.12 mV | 0.10 mV | 0.14 mV | extracted core, 30 samples |
 | cancellation loop gain | 0.4 to 1.6 | 0.96 | 1.18 | 0.83 | extracted core |
 | common drop of the bodies in a refresh frame | plan 150 mV | 146 mV | 145 mV | 163 mV | extracted core |
 | offset drift over a 200 us hold | at most 0.4 mV at ff_hot | 0.005 mV | 0.0002 mV | 0.18 mV | extracted core |
+| the same, 6 samples | at most 0.4 mV at ff_hot | | | 0.64 mV, missed | extracted core, 6 samples |
 | comparator noise, rms, .noise estimate | at most 0.5 mV | 0.24 mV | 0.18 mV | 0.29 mV | extracted core |
 | SNDR, -1 dBFS sine | at least 55 dB; stretch 58 dB | 59.5 dB | 59.8 dB | 59.1 dB | model, 4 samples |
 | power at 1 MS/s, controller included | at most 90 uW at tt | 47.8 uW | 45.5 uW | 57.2 uW | converter, routed controller |
@@ -147,7 +148,7 @@ The adc_dc bench converts 16 inputs on the whole macro and averages each source'
 | VCM | 0.1 | 0.1 | 0.1 |
 | controller, routed | 28.3 | 28.3 | 28.3 |
 
-Figures from the adc_dc bench without mismatch in the clean-clone CI run of commit 7138d96. How the VDD share divides among the blocks, and why it doubles at ff_hot, was not measured. The controller misses its 20 uW share of the plan's power budget (see Known limits); its breakdown is in the controller flow document, section Power.
+Figures from the adc_dc bench without mismatch in the clean-clone CI run of commit 1083dea. How the VDD share divides among the blocks, and why it doubles at ff_hot, was not measured. The controller misses its 20 uW share of the plan's power budget (see Known limits); its breakdown is in the controller flow document, section Power.
 
 ## Layout of the core
 
@@ -159,6 +160,7 @@ The core (comparator, phase detector, charge pump and both storage capacitors) i
 
 | Limit | Figure | Reason |
 |---|---|---|
+| hold drift with mismatch | 0.64 mV at ff_hot in the fourth of six samples, against 0.4 mV | one body rises while the other falls through the hold, most likely fed by an off precharge switch's subthreshold current; guarded precharge switches are the plan's next step (design review, row 21) |
 | residual offset stretch goal of 0.3 mV | missed at every corner | at ff_hot the static residual and 3 sigma of frozen noise each exceed it alone (note on the residual stretch) |
 | static residual | above the plan's 0.2 mV rms and 0.45 mV worst at ff_hot | threshold mismatch of the phase detector's inputs on slow second-stage edges (design review, row 13) |
 | common body step per refresh | above the plan's 150 mV at ff_hot, and with mismatch at every corner | the detector's pulses on the extracted core last three times the schematic's |
