@@ -203,6 +203,7 @@ rtl/argot_ctrl.sv or a file in flow/ does. A second `make test` runs the tests a
 | `make requirements` | installs the Python packages of requirements.txt with pip |
 | `make plots` | draws the datasheet's plots into doc/ from the last run of `signoff run signoff/argot.toml` |
 | `python3 -m argot.estimator RECORD [--noise-mv NOISE]` | the tester-side estimator: offset in units of comparator noise from a TM_SHORT record |
+| `python3 -m argot.ci_cpu LOG [FOLDER ...]` | each job's CPU from a log of .ci/run, and each bench's runs from the sign-off folders named |
 | `python3 -m argot.kit_rules LAYOUT.gds` | measures LU.b and the wide-metal spacing rules on a drawn layout |
 | `signoff run signoff/argot.toml` | the sign-off, every row at every corner |
 | `signoff run signoff/core.toml` | the core alone: DRC, LVS, extraction, its loop-gain row and two planted faults |
