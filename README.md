@@ -31,8 +31,9 @@ one bit per 12 MHz clock cycle.
 
 ## Results
 
-`signoff run signoff/argot.toml` ends in SIGNOFF OPEN: every row is met but the hold row, whose
-six mismatch samples stand on the pending list with the other open items. `signoff run
+`signoff run signoff/argot.toml` ends in SIGNOFF OPEN: every binding row is met but the hold row,
+whose six mismatch samples stand on the pending list, and the residual offset's stretch row is
+missed. `signoff run
 signoff/core.toml` signs off the drawn core: zero DRC errors in the kit's KLayout deck, LVS matched,
 capacitance extracted, its loop-gain row met and both planted faults caught. The figures below come
 from the run of `.ci/run` on a clean clone of commit 1083dea with an empty HOME on 2026-12-25, whose
