@@ -126,7 +126,7 @@ clean:
 # nominal converter alone
 convert: requirements all $(FLOW_OUTPUTS)
 	signoff sim signoff/argot.toml adc_dc --corner tt --samples 0
-	@grep -E '^(point|code_error_lsb|power_uw)' build/signoff/argot.sim.adc_dc/spec/adc_dc/tt/post.log
+	@grep -E '^(point|code_error_lsb|power_uw)' build/signoff/argot.sim.adc_dc/spec/adc_dc/tt/command.log
 
 # crossing runs outside CI
 CROSSING_BENCHES := pump dac oc hold adc_dc
