@@ -97,8 +97,9 @@ def run(path, folder, name, reuse=False):
     kept = KEPT / (deck_key(text, header, netlist) + ".log") if reuse else None
     if kept and kept.is_file():
         print("%s: the log of an identical deck run earlier in this build, %s" % (name, kept))
-        log.write_text(kept.read_text())
-        return kept.read_text()
+        text = kept.read_text()
+        log.write_text(text)
+        return text
     before = raw_files(folder)
     try:
         with open(log, "w") as handle:
