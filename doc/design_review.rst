@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before circuit work against the specification and the locked limits, and a
 second review added three cases. Rows 13 to 19 come from the review of the first landing, read from
 its netlists, benches and waveforms on the schematic. Rows 20 to 30 come from the review of the drawn
-core, the model, the tester and the flow, run on the extracted core at commit 0c7e602. Each row gives the failing case, its severity, the fix or the
+core, the model, the tester and the flow, run on the extracted core at commit 0c7e602. Row 31 comes from a reading of the datasheet. Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A row whose test belongs to later work says
 "not yet run".
 
@@ -284,3 +284,9 @@ reason for none, and the test or run that covers it. A row whose test belongs to
      - minor
      - Fixed. A counting bench, corrected notes with their runs, comments as labels.
      - counting bench in the controller tests; reading
+   * - 31
+     - The datasheet gave no source impedance for VINP and VINN; at tt a 5 kohm source gives 10 LSB
+       of code error and 10 kohm 54 to 58 LSB.
+     - minor
+     - Fixed. Operating conditions give 50 ohm and the array's charge per conversion.
+     - reading; converter bench at 50 ohm

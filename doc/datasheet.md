@@ -51,8 +51,11 @@ The input is sampled on the bottom plates of two binary-weighted arrays of 1024 
 | VREFN | | 0.2 | | V |
 | VCM | | 0.3 | | V |
 | source impedance of each reference and VCM | | 50 | | ohm |
+| source impedance of VINP and VINN | | 50 | | ohm |
 | CLK frequency | | 12 | | MHz |
 | conversion rate | | 1 | | MS/s |
+
+Each input charges its array of 1024 units of 6.32 fF (about 6.5 pF) in every conversion, within the 1.5 clock cycles of track before the top plate opens; the converter's figures hold for 50 ohm sources, and a source of a few kilohms fails the DC code error row.
 
 Sign-off runs three corners: tt (1.2 V, 27 C), ss_cold (ss transistors, 1.08 V, -40 C, resistors and capacitors at wcs) and ff_hot (ff transistors, 1.32 V, 105 C, at bcs).
 
