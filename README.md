@@ -36,7 +36,7 @@ whose six mismatch samples stand on the pending list, and the residual offset's 
 missed. `signoff run
 signoff/core.toml` signs off the drawn core: zero DRC errors in the kit's KLayout deck, LVS matched,
 capacitance extracted, its loop-gain row met and both planted faults caught. The figures below come
-from the run of `.ci/run` on a clean clone of commit 1083dea with an empty HOME on 2026-12-25, whose
+from the run of `.ci/run` on a clean clone of commit 8b6034a with an empty HOME on 2026-12-26, whose
 CPU is in the section below. Core rows simulate the extracted core; converter rows the schematics of
 the sampling switches and the cdac around it; SNDR the model, with its parameters from the extracted
 core's and the cdac's decks. A row judged with mismatch gives its worst sample. The datasheet gives
@@ -74,10 +74,11 @@ test` ran 317 tests with one expected failure, the controller's power budget.
 ### CPU of one CI run
 
 The plan budgets one CI run at 240 core-minutes (architecture, section CPU budget of CI). The run
-of the section above took 272 core-minutes and 41 minutes of wall time on this machine's eight
-cores with nothing else running, so the budget is missed (pending: ci_run_time). The tables are the
-output of `python3 -m argot.ci_cpu` on that run's log and its two sign-off folders, pasted here. A
-job's CPU is the user and system time that bash's `time` gave it in .ci/run, its children included.
+of the section above took 297 core-minutes and 45 minutes of wall time on this machine's eight
+cores with nothing else running, so the budget is missed (pending: ci_run_time). The same decks
+took 272 core-minutes in the run of commit 1083dea a day before, so one run's CPU varies by about a
+tenth with the machine. The tables are the output of `python3 -m argot.ci_cpu` on that run's log
+and its two sign-off folders, pasted here. A job's CPU is the user and system time that bash's `time` gave it in .ci/run, its children included.
 A bench's figure is the wall time of each run folder from its first file to its last; each run had
 a core to itself, and the runs of the project configuration's sign-off add up to its job's CPU
 within 1%.
@@ -85,25 +86,25 @@ within 1%.
 | Job | CPU, core-minutes | Wall, minutes |
 |---|---|---|
 | build | 0.2 | 0.2 |
-| flow | 2.9 | 2.6 |
+| flow | 3.0 | 2.7 |
 | kit_rules | 0.0 | 0.0 |
-| signoff run signoff/argot.toml | 266.1 | 36.6 |
-| signoff run signoff/core.toml | 2.1 | 0.7 |
-| tests | 0.7 | 0.5 |
-| total | 272.1 | 40.7 |
+| signoff run signoff/argot.toml | 291.2 | 41.1 |
+| signoff run signoff/core.toml | 2.2 | 0.7 |
+| tests | 0.8 | 0.6 |
+| total | 297.4 | 45.3 |
 
 | Bench of signoff/argot.toml | Runs | Wall a run, s | Run-minutes |
 |---|---|---|---|
-| adc_dc: converter, then the model's block decks | 5 | 1334 to 1528 | 119.9 |
-| oc | 93 | 61 to 75 | 101.6 |
-| hold | 9 | 108 to 128 | 17.4 |
-| model | 13 | 0 to 116 | 17.3 |
-| modes | 2 | 214 to 227 | 7.3 |
-| model, planted fault cdac_bits_crossed | 1 | 95 | 1.6 |
-| loopgain | 3 | 17 to 21 | 0.9 |
-| noise | 3 | 6 to 8 | 0.3 |
-| logic, flow and the planted fault mode_no_refresh | 3 | 0 | 0.0 |
-| total | 132 | | 266.4 |
+| adc_dc: converter, then the model's block decks | 5 | 1439 to 1670 | 128.9 |
+| oc | 93 | 63 to 82 | 109.2 |
+| model | 13 | 0 to 142 | 21.1 |
+| hold | 9 | 115 to 152 | 18.9 |
+| modes | 2 | 295 to 308 | 10.1 |
+| model, planted fault cdac_bits_crossed | 1 | 123 | 2.1 |
+| loopgain | 3 | 19 | 0.9 |
+| noise | 3 | 6 to 7 | 0.3 |
+| logic, flow and the planted fault mode_no_refresh | 3 | 0 to 1 | 0.0 |
+| total | 132 | | 291.6 |
 
 The core's sign-off ran six loopgain runs of 17 to 18 s, three of them for the planted fault
 detector_swapped. Against the design review's 310 core-minutes on idle cores at commit 0c7e602, with

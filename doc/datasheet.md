@@ -61,7 +61,7 @@ Sign-off runs three corners: tt (1.2 V, 27 C), ss_cold (ss transistors, 1.08 V, 
 
 ## Electrical characteristics
 
-Every figure comes from `signoff run signoff/argot.toml` in the clean-clone CI run of commit 1083dea on 2026-12-25. A figure with mismatch is the worst of the run's fixed-seed samples: 30 a corner for the core's offset, 6 at ff_hot for the hold, 4 for SNDR, 2 for the converter offset and the test modes. The source says what was simulated: the extracted core; the converter, which is the schematics of the sampling switches and the cdac around the extracted core, with the controller in d_cosim; the model, whose parameters come from the extracted core's cancellation deck and the cdac's schematic deck at the same corner and sample; the RTL; or the routed controller.
+Every figure comes from `signoff run signoff/argot.toml` in the clean-clone CI run of commit 8b6034a on 2026-12-26. A figure with mismatch is the worst of the run's fixed-seed samples: 30 a corner for the core's offset, 6 at ff_hot for the hold, 4 for SNDR, 2 for the converter offset and the test modes. The source says what was simulated: the extracted core; the converter, which is the schematics of the sampling switches and the cdac around the extracted core, with the controller in d_cosim; the model, whose parameters come from the extracted core's cancellation deck and the cdac's schematic deck at the same corner and sample; the RTL; or the routed controller.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -151,7 +151,7 @@ The adc_dc bench converts 16 inputs on the whole macro and averages each source'
 | VCM | 0.1 | 0.1 | 0.1 |
 | controller, routed | 28.3 | 28.3 | 28.3 |
 
-Figures from the adc_dc bench without mismatch in the clean-clone CI run of commit 1083dea. How the VDD share divides among the blocks, and why it doubles at ff_hot, was not measured. The controller misses its 20 uW share of the plan's power budget (see Known limits); its breakdown is in the controller flow document, section Power.
+Figures from the adc_dc bench without mismatch in the clean-clone CI run of commit 8b6034a. How the VDD share divides among the blocks, and why it doubles at ff_hot, was not measured. The controller misses its 20 uW share of the plan's power budget (see Known limits); its breakdown is in the controller flow document, section Power.
 
 ## Layout of the core
 
