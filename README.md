@@ -78,10 +78,10 @@ of the section above took 297 core-minutes and 45 minutes of wall time on this m
 cores with nothing else running, so the budget is missed (pending: ci_run_time). The same decks
 took 272 core-minutes in the run of commit 1083dea a day before, so one run's CPU varies by about a
 tenth with the machine. The tables are the output of `python3 -m argot.ci_cpu` on that run's log
-and its two sign-off folders, pasted here. A job's CPU is the user and system time that bash's `time` gave it in .ci/run, its children included.
-A bench's figure is the wall time of each run folder from its first file to its last; each run had
-a core to itself, and the runs of the project configuration's sign-off add up to its job's CPU
-within 1%.
+and its two sign-off folders, pasted here. A job's CPU is the user and system time that bash's
+`time` gave it in .ci/run, its children included. A bench's figure is the wall time of each run
+folder from its first file to its last; each run had a core to itself, and the runs of the project
+configuration's sign-off add up to its job's CPU within 1%.
 
 | Job | CPU, core-minutes | Wall, minutes |
 |---|---|---|
