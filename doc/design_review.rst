@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before circuit work against the specification and the locked limits, and a
 second review added three cases. Rows 13 to 19 come from the review of the first landing, read from
 its netlists, benches and waveforms on the schematic. Rows 20 to 30 come from the review of the drawn
-core, the model, the tester and the flow, run on the extracted core at commit 0c7e602. Row 31 comes from a reading of the datasheet. Each row gives the failing case, its severity, the fix or the
-reason for none, and the test or run that covers it. A row whose test belongs to later work says
-"not yet run".
+core, the model, the tester and the flow, run on the extracted core at commit 0c7e602. Row 31 comes
+from a review run of the converter at tt (schematic sampling switches and cdac around the extracted
+core) with 5 and 10 kohm in series with each input, a case the project's benches have not run. Each
+row gives the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. A row whose test belongs to later work says "not yet run".
 
 .. list-table::
    :header-rows: 1
